@@ -1,0 +1,190 @@
+=======================================
+Thesp and VCO design review findings
+=======================================
+
+1 Plan review
+=============
+
+The first review of the plan, held before any design work, looked for
+faults in ordinary operation, in limits and mode changes, and in
+budgets. Each finding is listed in the table below with the test or run
+that covers it. A row whose cover is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 24 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - S-Varicap cannot tune the band
+     - high
+     - With the gates on the tank and the well on VTUNE the S-Varicap
+       stays on its accumulation side and tunes about 1.07 across the
+       corners, against the 1.174 that 4.8 to 5.2 GHz needs.
+     - Inversion-mode varactors built from the kit's MOS devices, chosen
+       by a characterisation bench.
+     - Varactor bench and spec:band. Not built yet.
+   * - 2
+     - S-Varicap model aborts hot transients
+     - high
+     - The model's well diode (vj = 0.1 V) turns negative near 53 C, and
+       a transient with the well reverse biased stops at its first step.
+     - The S-Varicap is not used with a biased well.
+     - osc bench at slow_hot and the 125 C crossings. Not built yet.
+   * - 3
+     - Own extraction inherits Magic's npn13G2 faults
+     - high
+     - Magic finds one floating emitter per npn13G2, so a netlist from
+       plain Magic does not match the schematic.
+     - The VCO's extraction route puts every emitter on its net. It is
+       chosen when the VCO is first laid out.
+     - signoff pex and lvs on the VCO. Not built yet.
+   * - 4
+     - Corner resistivity does not reach the extracted substrate branch
+     - medium
+     - signoff reads plain numbers in an extracted netlist, so its shunt
+       branch cannot follow rho_sub, and slow_hot reads Q about 3.5 %
+       high.
+     - ``thesp pi`` writes the extracted shunt branch at the locked
+       resistivity that gives the lowest Q.
+     - tests/model.test (model-6.1 to 6.8). For tank_1n0 at 5 GHz
+       ``thesp pi`` gives Q 17.70 at 37.5 ohm-cm and 18.48 at
+       50 ohm-cm, and writes the former.
+   * - 5
+     - Geometry check rejects good spirals and misses two shorts
+     - medium
+     - A correct spiral has two TopMetal2 polygons. A bridge to the LB
+       lead merges them without a hole, and a stray TopVia2 under a turn
+       changes no TopMetal2.
+     - Two polygons without holes and two TopVia2 clusters are expected,
+       each defect is named.
+     - Geometry check cases and the shorted-turn fault. Not built yet.
+   * - 6
+     - A dead or growing oscillator reads as a pass
+     - medium
+     - Zero crossings of numerical residue gave 9.7 to 86 GHz, and an
+       amplitude still growing gave a start-up time.
+     - Swing over a fixed final window, frequency only from a settled
+       swing of at least 50 mVpp within 3 to 8 GHz, failing values
+       otherwise.
+     - osc bench cases for a dead and a growing oscillator, and the tail
+       fault. Not built yet.
+   * - 7
+     - Sizer time budget left out the din search
+     - medium
+     - Bisecting din costs about 40 evaluations per candidate, 1.5 to 6
+       million in all.
+     - Fixed grid, secant steps on din, closed-form resonance filter,
+       exact resonance for the winner only.
+     - Sizer benchmark and its count test. Not built yet.
+
+The review also noted that the PWell block must lie exactly on IND, that
+a footprint of about 230 um is needed for tank Q at slow_hot, and that a
+thin-oxide varactor would see about 1.7 V across its oxide. The first
+is drawn by the tiler from the same rectangle as IND.
+
+2 Second review of the plan
+===========================
+
+The cases below were found by reading the plan and the specification.
+Each is listed with its state in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 24 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 2.1
+     - Tank wiring outside the spirals carries no inductance
+     - medium
+     - The output leads and the VDD link add about 80 pH to the 2 nH
+       tank, so the band reads about 105 MHz high, twice the planned
+       capacitance margin.
+     - The self and mutual inductance of the leads and VDD link, taken
+       from the drawn layout, is added with its resistance to the
+       spirals' series branch in every bench.
+     - Not built yet. Listed with vco:spec in signoff/pending.
+   * - 2.2
+     - Extra corners run only the tank bench
+     - medium
+     - At 1.14 V and -40 C the tail headroom is least, yet the tank bench
+       runs with the tail off and cannot show a dead or weak
+       oscillator.
+     - The crossed corners run the osc bench and hold band, swing,
+       start-up and current to the locked limits.
+     - Not built yet. Listed with thesp:crossings in signoff/pending.
+   * - 2.3
+     - Swing and start-up measured only at the tuning ends
+     - medium
+     - The varactor's loss peaks near threshold, between VTUNE 0 and
+       1.2 V, where swing can fall below 400 mVpp while both ends pass.
+     - osc also runs at interior VTUNE points, including the point of
+       lowest varactor Q, and reports the worst of each figure.
+     - Not built yet. Listed with vco:spec in signoff/pending.
+   * - 2.4
+     - Varactor gate resistance missing from the simulated netlist
+     - medium
+     - The MOS model has no gate resistance, so tank Q, swing and
+       start-up are simulated without it and read high.
+     - Each varactor's gate resistance, computed from the drawn fingers,
+       is written as a series resistor in the netlist that the benches
+       simulate.
+     - Not built yet. Listed with vco:spec in signoff/pending.
+   * - 2.5
+     - Part-turn spirals are larger than their footprint
+     - medium
+     - With n ending in a quarter or three quarters, the Mohan dout is
+       the mean of two unequal drawn axes, so a spiral 11 um too wide
+       is accepted.
+     - ``::thesp::geometry::extents`` gives both drawn axes from the
+       segment list. The sizer and the geometry check take them, and
+       the Mohan dout serves the inductance alone.
+     - tests/geometry.test, n = 1.75 case (219 and 241 um). The sizer
+       and geometry check are not built yet and carry the rule in their
+       pending rows.
+
+3 Findings of the first layout
+==============================
+
+The first spiral through the kit's LVS deck showed the two points
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 24 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 3.1
+     - The deck measures d = 0 when a pin touches a side of the core
+     - high
+     - The deck takes d from the edges of the core's extent that touch
+       no edge meeting a pin. An IND:pin as wide as the LA lead touches
+       the extent's left side, every edge is then excluded, d reads 0,
+       and signoff refuses a size of zero.
+     - The pins are drawn 0.5 um in from the sides of their leads. With
+       both leads leaving through the bottom edge the deck reads
+       d = dout - 2 s - 4 w.
+     - signoff lvs on tank_1n0.
+   * - 3.2
+     - Part-turn spirals cannot pass the deck's LVS as drawn
+     - medium
+     - A spiral whose n ends in a part turn leaves through a second
+       side, so two extent edges meet pins and d again reads 0.
+     - ``thesp pi`` refuses to write deck values for such a spiral until
+       its LA lead is routed to the bottom edge.
+     - tests/spice.test (spice-1.5.2).

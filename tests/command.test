@@ -1,0 +1,239 @@
+# =====================================================================
+#  command.test : thesp pi and thesp layout from the shell
+# =====================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set thesp [file join $root bin thesp]
+set tank [file join $root tests cases tank_1n0.par]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] thesp-command-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc save {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    return $text
+}
+
+proc folder {} {
+    global scratch
+    set path [file join $scratch out[incr ::folders]]
+    file mkdir $path
+    return $path
+}
+
+# Exit status and merged output of a command
+proc run {args} {
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            regsub {\n?child process exited abnormally$} $output "" output
+            return [list [lindex $code 2] $output]
+        }
+        return [list -1 $output]
+    }
+    return [list 0 $output]
+}
+
+# Parameter file from the tank_1n0 lines with one line replaced
+proc sheet {name line} {
+    global scratch tank
+    set channel [open $tank r]
+    set text [read $channel]
+    close $channel
+    set key [lindex $line 0]
+    regsub -line "^$key\\s.*\$" $text [string map {& \\&} $line] text
+    return [save [file join $scratch $name.par] $text]
+}
+
+# ---------------------------------------------------------------------
+#  thesp pi
+# ---------------------------------------------------------------------
+
+test command-1.1 {pi writes the library and the extracted netlist} -body {
+    set out [folder]
+    lassign [run $thesp pi $tank -o $out] status output
+    list $status [lsort [lmap path [glob -directory $out *] {file tail $path}]]
+} -result {0 {tank_1n0_extracted.spice tank_1n0_pi.lib}}
+
+test command-1.2 {pi prints the figures labelled} -body {
+    lassign [run $thesp pi $tank -o [folder]] status output
+    set found {}
+    foreach pattern {
+        {L \(Mohan current sheet\)\s+1.004\d* nH}
+        {R at 5 GHz, typical\s+1.351\d* ohm}
+        {Q at 5 GHz, rho_sub 0.375 ohm\*m \(lowest\)\s+17.70}
+        {Q at 5 GHz, rho_sub 0.5 ohm\*m\s+18.48}
+        {Q at 5 GHz, rho_sub 0.625 ohm\*m\s+19.05}
+        {C = C0 \+ Cox/2\s+75.379 fF}
+        {resonance 1/\(2 pi sqrt\(L C\)\)\s+18.29 GHz}
+        {footprint dout_x x dout_y\s+234 x 234 um}
+    } {
+        lappend found [regexp $pattern $output]
+    }
+    set found
+} -result {1 1 1 1 1 1 1 1}
+
+test command-1.3 {default folder is build/thesp} -body {
+    set here [pwd]
+    set work [folder]
+    cd $work
+    lassign [run $thesp pi $tank] status output
+    cd $here
+    list $status [file isfile [file join $work build thesp tank_1n0_pi.lib]]
+} -result {0 1}
+
+# ---------------------------------------------------------------------
+#  Bad input writes nothing
+# ---------------------------------------------------------------------
+
+set bad [dict create \
+    missing      [file join $scratch absent.par] \
+    non-numeric  [sheet nonnumeric {w wide}] \
+    garbled      [sheet garbled {w = 30u}] \
+    duplicate    [save [file join $scratch duplicate.par] "name a\nshape square\nn 2\nn 3\nw 30u\ns 2u\ndin 110u\nfreq 5G\n"] \
+    unknown-key  [save [file join $scratch unknownkey.par] "[slurp $tank]\ncolour red\n"] \
+    unknown-unit [sheet unknownunit {s 2um}]]
+set messages {
+    missing      "*parameter file '*absent.par' not found"
+    non-numeric  "*w: 'wide' is not a number"
+    garbled      "*cannot read line 'w = 30u'*"
+    duplicate    "*key 'n' given twice"
+    unknown-key  "*unknown key 'colour'*"
+    unknown-unit "*unit 'um' in '2um' not understood*"
+}
+foreach {case path} $bad {
+    test command-2.$case "pi refuses a $case parameter file" -body {
+        set out [folder]
+        lassign [run $thesp pi $path -o $out] status output
+        list $status [string match "thesp: *" $output] \
+            [string match [dict get $messages $case] $output] [glob -nocomplain -directory $out *]
+    } -result {1 1 1 {}}
+}
+
+test command-2.7 {bad input makes no output folder} -body {
+    set out [file join [folder] new]
+    lassign [run $thesp pi [dict get $bad garbled] -o $out] status output
+    list $status [file exists $out]
+} -result {1 0}
+
+test command-2.8 {unknown command} -body {
+    lassign [run $thesp size $tank] status output
+    list $status [string match "thesp: unknown command 'size'*usage:*" $output]
+} -result {1 1}
+
+test command-2.9 {no parameter file} -body {
+    lassign [run $thesp pi -o [folder]] status output
+    list $status [string match "thesp: no parameter file given*" $output]
+} -result {1 1}
+
+# ---------------------------------------------------------------------
+#  thesp layout with stand-in tools
+# ---------------------------------------------------------------------
+
+# A copy of the package with a stand-in tiler and marker script, and
+# stand-ins for magic and Python that log their arguments and fail or
+# write nothing on request
+set copy [file join $scratch repository]
+file mkdir [file join $copy bin] [file join $copy thesp] [file join $copy layout]
+file copy $thesp [file join $copy bin thesp]
+foreach path [glob -directory [file join $root thesp] *.tcl] {
+    file copy $path [file join $copy thesp]
+}
+save [file join $copy thesp tiler.tcl] "# stand-in\n"
+save [file join $copy layout markers.py] "# stand-in\n"
+set kit [file join $scratch pdk]
+save [file join $kit ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] "# stand-in\n"
+set tools [file join $scratch tools]
+save [file join $tools magic] [join {
+    {#!/bin/sh}
+    {echo "$@" > "$THESP_OUT/magic.args"}
+    {echo "$THESP_PARAMS" > "$THESP_OUT/magic.params"}
+    {case "$STAND_IN" in}
+    {  magic-fails) echo "stand-in magic failed" >&2; exit 1 ;;}
+    {  no-gds) exit 0 ;;}
+    {esac}
+    {printf 'gds' > "$THESP_OUT/tank_1n0.gds"}
+} \n]\n
+save [file join $tools python] [join {
+    {#!/bin/sh}
+    {echo "$@" > "$(dirname "$2")/python.args"}
+    {[ "$STAND_IN" = markers-fail ] && exit 1}
+    {exit 0}
+} \n]\n
+file attributes [file join $tools magic] -permissions 0755
+file attributes [file join $tools python] -permissions 0755
+
+proc layout {mode args} {
+    global env copy kit tools
+    set changes [dict create PATH $tools:$env(PATH) PDK_ROOT $kit \
+        PYTHON_EXE [file join $tools python] STAND_IN $mode]
+    set saved [dict create]
+    dict for {name value} $changes {
+        if {[info exists env($name)]} {
+            dict set saved $name $env($name)
+        }
+        set env($name) $value
+    }
+    set result [run [file join $copy bin thesp] layout {*}$args]
+    dict for {name value} $changes {
+        if {[dict exists $saved $name]} {
+            set env($name) [dict get $saved $name]
+        } else {
+            unset env($name)
+        }
+    }
+    return $result
+}
+
+
+test command-3.1 {layout runs magic on the tiler, then the marker script} -body {
+    set out [folder]
+    lassign [layout ok $tank -o $out] status output
+    list $status [slurp [file join $out magic.args]] [file isfile [file join $out tank_1n0.gds]] \
+        [expr {[slurp [file join $out python.args]] eq "$copy/layout/markers.py $out/tank_1n0.gds"}]
+} -result [list 0 "-dnull -noconsole -rcfile $kit/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $copy/thesp/tiler.tcl" 1 1]
+
+test command-3.2 {layout passes the parameter file} -body {
+    set out [folder]
+    layout ok $tank -o $out
+    slurp [file join $out magic.params]
+} -result $tank
+
+test command-3.3 {layout fails when magic fails} -body {
+    lassign [layout magic-fails $tank -o [folder]] status output
+    list $status [string match "*thesp: magic failed*" $output]
+} -result {1 1}
+
+test command-3.4 {layout fails when magic writes no GDS} -body {
+    lassign [layout no-gds $tank -o [folder]] status output
+    list $status [string match "*thesp: magic wrote no '*tank_1n0.gds'*" $output]
+} -result {1 1}
+
+test command-3.5 {layout fails when the marker script fails} -body {
+    lassign [layout markers-fail $tank -o [folder]] status output
+    list $status [string match "*thesp: markers.py failed*" $output]
+} -result {1 1}
+
+test command-3.6 {layout refuses bad input before magic runs} -body {
+    set out [folder]
+    lassign [layout ok [dict get $bad unknown-unit] -o $out] status output
+    list $status [glob -nocomplain -directory $out *]
+} -result {1 {}}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,109 @@
+# =====================================================================
+#  params.tcl : spiral parameter file reader
+# =====================================================================
+
+namespace eval ::thesp::params {
+    namespace export read
+
+    variable keys {name shape n w s din freq}
+}
+
+# Parameter file as a dict: name, shape, n, w s din in um, freq in Hz,
+# and file, the path it was read from. Every error starts with "thesp:"
+# and names the file.
+proc ::thesp::params::read {path} {
+    variable keys
+    if {![file exists $path]} {
+        error "thesp: parameter file '$path' not found"
+    }
+    if {![file isfile $path]} {
+        error "thesp: parameter file '$path' is not a file"
+    }
+    if {[catch {
+        set channel [open $path r]
+        set text [::read $channel]
+        close $channel
+    } message]} {
+        error "thesp: cannot read parameter file '$path': $message"
+    }
+
+    # key value lines
+    set found [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set where "$path:$number"
+        set line [string trim [regsub {#.*$} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^([[:graph:]]+)[ \t]+([[:graph:]]+)$} $line -> key value]} {
+            error "thesp: $where: cannot read line '$line' (expected 'key value')"
+        }
+        if {$key ni $keys} {
+            error "thesp: $where: unknown key '$key' (keys are $keys)"
+        }
+        if {[dict exists $found $key]} {
+            error "thesp: $where: key '$key' given twice"
+        }
+        dict set found $key $value
+    }
+    foreach key $keys {
+        if {![dict exists $found $key]} {
+            error "thesp: $path: missing key '$key'"
+        }
+    }
+
+    # values
+    set result [dict create file $path]
+    set name [dict get $found name]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "thesp: $path: name '$name' must be a letter followed by letters, digits or _"
+    }
+    dict set result name $name
+
+    set shape [dict get $found shape]
+    switch -- $shape {
+        square {}
+        octagonal {
+            error "thesp: $path: shape octagonal is not built yet (only square)"
+        }
+        default {
+            error "thesp: $path: unknown shape '$shape' (only square)"
+        }
+    }
+    dict set result shape $shape
+
+    foreach key {n w s din freq} {
+        if {[catch {::thesp::units::number [dict get $found $key]} value]} {
+            error "thesp: $path: $key: [regsub {^thesp: } $value {}]"
+        }
+        if {$key in {w s din}} {
+            # SPICE metres to um, rounded to 1 pm to drop conversion noise
+            set value [expr {round($value * 1e12) / 1e6}]
+        }
+        dict set result $key $value
+    }
+
+    # limits
+    dict with result {
+        if {[catch {::thesp::geometry::check $n $w $s $din} message]} {
+            error "thesp: $path: [regsub {^thesp: } $message {}]"
+        }
+        set width [::thesp::process::value tm2_width]
+        if {$w < $width} {
+            error "thesp: $path: w = $w um is below the TopMetal2 minimum width of $width um"
+        }
+        set space [::thesp::process::value tm2_space]
+        if {$s < $space} {
+            error "thesp: $path: s = $s um is below the TopMetal2 minimum space of $space um"
+        }
+        if {$s > 3.0 * $w} {
+            error "thesp: $path: s = $s um exceeds 3w = [expr {3.0 * $w}] um, outside the range of the Mohan expression"
+        }
+        if {$freq <= 0} {
+            error "thesp: $path: freq must be positive, got $freq"
+        }
+    }
+    return $result
+}

@@ -1,0 +1,47 @@
+# Thesp
+
+Thesp sizes square spiral inductors on the TopMetal2 layer of IHP SG13G2 and builds them in Magic. It computes the spiral's inductance from the Mohan current-sheet expression and its losses from the lumped pi model of "Fabrication and characterisation of inductors on silicon", writes that model as an ngspice subcircuit, and tiles the layout from hand-drawn leaf cells. Thesp is a Tcl package that runs in tclsh for modelling and inside Magic for layout. It is proved on a 5 GHz LC VCO, whose specification is signed off with `signoff`.
+
+## 1 Use
+
+The two commands below build everything and run the project's tests from the repository root.
+
+| Command | Does |
+|---|---|
+| `make` | builds every netlist and layout from source under build/ |
+| `make test` | runs the tcltest suites in tests/ (after `make`) |
+| `make signoff` | runs `signoff run signoff/vco.toml` on what `make` built |
+
+The Thesp command itself takes a parameter file.
+
+| Command | Writes |
+|---|---|
+| `bin/thesp pi FILE [-o DIR]` | DIR/NAME_pi.lib, the inductor2 pi subcircuit, and DIR/NAME_extracted.spice, the spiral cell's own extraction (default DIR build/thesp) |
+| `bin/thesp layout FILE [-o DIR]` | DIR/NAME.mag and DIR/NAME.gds, tiled in Magic with the kit's inductor markers (default DIR build/layout) |
+
+A parameter file holds one `key value` pair per line, with values in SPICE notation. The keys are name, shape, n (turns, in quarter turns), w, s, din and freq, and each is required once. tests/cases/tank_1n0.par is the 1 nH tank spiral of the VCO.
+
+## 2 Tools
+
+The project needs the tools below. .ci/run installs the Debian packages of those that are missing and stops with an error for those that have none.
+
+| Tool | Use |
+|---|---|
+| tclsh 8.6 with tcltest | Thesp and its tests |
+| Magic 8.3 | leaf cells and the spiral tiler |
+| KLayout 0.30 and its Python module ($PYTHON_EXE) | kit markers on the GDS, the kit's DRC and LVS decks |
+| ngspice 45 | pi model tests and the benches |
+| IHP SG13G2 open PDK under $PDK_ROOT | technology, device models and rule decks |
+| signoff | sign-off of the VCO specification |
+
+`signoff` is a tool that the project needs and does not build. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists what is not met or not built yet.
+
+## 3 Sign-off
+
+signoff/vco.limits.toml and the starting pending list are copies of the locked specification. They are refreshed with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff lock` compares them. signoff/vco.toml includes the limits and names the cells, their schematics, the project's own extracted netlists and the spiral models.
+
+The spiral cell tank_1n0 is checked by the kit's KLayout DRC and LVS decks through signoff. Magic cannot extract an inductor, so the cell's extracted netlist is written by `thesp pi`: the inductor2 instance with shunt=0, and the oxide and substrate branches of each port as plain numbers at the substrate resistivity that gives the lowest Q.
+
+## 4 Continuous integration
+
+.ci/run installs what is missing, runs `make` and `make test`, then the whole `signoff run signoff/vco.toml`, prints signoff/pending and ends with a line of the form 'N passed, N failed'. It fails when a test fails or when sign-off ends neither in PASS nor in OPEN.
