@@ -156,7 +156,7 @@ Each is listed with its state in this release.
 3 Findings of the first layout
 ==============================
 
-The first spiral through the kit's LVS deck showed the two points
+The first spiral through the kit's DRC and LVS decks showed the points
 below.
 
 .. list-table::
@@ -188,3 +188,30 @@ below.
      - ``thesp pi`` refuses to write deck values for such a spiral until
        its LA lead is routed to the bottom edge.
      - tests/spice.test (spice-1.5.2).
+   * - 3.3
+     - The substrate can be named only through a tie
+     - high
+     - The cell's third port is the substrate (VSS). The kit's deck
+       names the substrate only through metal on a pSD tie, so a label
+       on the PWell layers leaves VSS without a shape and LVS fails.
+     - The tiler places a 2 um substrate tie 4 um beside the LB lead,
+       outside IND, with VSS labelled on its Metal1.
+     - signoff lvs on tank_1n0, tests/layout.test (layout-2.10.1).
+   * - 3.4
+     - The kit's TM2.bR misses two wide lines side by side
+     - low
+     - In a probe with two TopMetal2 lines wider than 5 um, 2 um apart
+       over 60 um, drawn flat and outside IND, the kit's deck flagged
+       nothing. It flags a wide line only beside a narrower one.
+     - None here, since TM2.bR does not apply inside IND. The project's
+       own wide-line script must not rely on the kit's deck for it.
+     - Own wide-line spacing script. Not built yet, listed with
+       thesp:rule_wide_space in signoff/pending.
+   * - 3.5
+     - IND regions over 400 by 400 um in area fail GFil.i
+     - low
+     - Magic's inductor type writes the GatPoly no-fill layer over IND,
+       and GFil.i caps the area of that layer at 400 by 400 um.
+     - The sizer must keep the IND box within that area.
+     - Sizer. Not built yet, listed with thesp:sizer in
+       signoff/pending.
