@@ -131,6 +131,12 @@ test command-2.7 {bad input makes no output folder} -body {
     list $status [file exists $out]
 } -result {1 0}
 
+test command-2.7.1 {a part turn the deck cannot measure writes nothing} -body {
+    set out [file join [folder] new]
+    lassign [run $thesp pi [file join $root tests cases odd_1p75.par] -o $out] status output
+    list $status [string match "thesp: the kit's LVS deck reads d = 0*" $output] [file exists $out]
+} -result {1 1 0}
+
 test command-2.8 {unknown command} -body {
     lassign [run $thesp size $tank] status output
     list $status [string match "thesp: unknown command 'size'*usage:*" $output]
