@@ -2,7 +2,9 @@
 #  Makefile : builds Thesp's netlists and layouts, runs the tests
 # =====================================================================
 
-SPIRALS := tank_1n0
+# tank spiral and the family that holds the leaf cells to sign-off
+SPIRALS := tank_1n0 ind_w2_n2 ind_w2_n3 ind_w2_n8 ind_w7_n3 ind_w30_n3 \
+           ind_w30_d234 ind_w4_s12
 PARAMS  := tests/cases
 BUILD   := build
 

@@ -76,17 +76,18 @@ test command-1.2 {pi prints the figures labelled} -body {
     foreach pattern {
         {L \(Mohan current sheet\)\s+1.004\d* nH}
         {R at 5 GHz, typical\s+1.351\d* ohm}
-        {Q at 5 GHz, rho_sub 0.375 ohm\*m \(lowest\)\s+17.70}
-        {Q at 5 GHz, rho_sub 0.5 ohm\*m\s+18.48}
-        {Q at 5 GHz, rho_sub 0.625 ohm\*m\s+19.05}
-        {C = C0 \+ Cox/2\s+75.379 fF}
-        {resonance 1/\(2 pi sqrt\(L C\)\)\s+18.29 GHz}
+        {Q at 5 GHz, rho_sub 0.375 ohm\*m \(lowest\)\s+16.15}
+        {Q at 5 GHz, rho_sub 0.5 ohm\*m\s+17.08}
+        {Q at 5 GHz, rho_sub 0.625 ohm\*m\s+17.78}
+        {C = C0 \+ Cox/2\s+100.39 fF}
+        {resonance 1/\(2 pi sqrt\(L C\)\)\s+15.849 GHz}
         {footprint dout_x x dout_y\s+234 x 234 um}
+        {IND region\s+244 x 276 um}
     } {
         lappend found [regexp $pattern $output]
     }
     set found
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test command-1.3 {default folder is build/thesp} -body {
     set here [pwd]
@@ -134,7 +135,13 @@ test command-2.7 {bad input makes no output folder} -body {
 test command-2.7.1 {a part turn the deck cannot measure writes nothing} -body {
     set out [file join [folder] new]
     lassign [run $thesp pi [file join $root tests cases odd_1p75.par] -o $out] status output
-    list $status [string match "thesp: the kit's LVS deck reads d = 0*" $output] [file exists $out]
+    list $status [string match "thesp: *odd_1p75.par: n = 1.75 ends in a part turn*" $output] [file exists $out]
+} -result {1 1 0}
+
+test command-2.7.2 {an IND region past GFil.i writes nothing} -body {
+    set out [file join [folder] new]
+    lassign [run $thesp pi [sheet wide {din 234.5u}] -o $out] status output
+    list $status [string match "thesp: *exceeds the 400.0 um side that GFil.i allows" $output] [file exists $out]
 } -result {1 1 0}
 
 test command-2.8 {unknown command} -body {
@@ -240,6 +247,18 @@ test command-3.6 {layout refuses bad input before magic runs} -body {
     lassign [layout ok [dict get $bad unknown-unit] -o $out] status output
     list $status [glob -nocomplain -directory $out *]
 } -result {1 {}}
+
+test command-3.7 {layout refuses a part turn before magic runs} -body {
+    set out [folder]
+    lassign [layout ok [file join $root tests cases odd_1p75.par] -o $out] status output
+    list $status [string match "*ends in a part turn*" $output] [glob -nocomplain -directory $out *]
+} -result {1 1 {}}
+
+test command-3.8 {layout refuses an IND region past GFil.i before magic runs} -body {
+    set out [folder]
+    lassign [layout ok [sheet wide {din 234.5u}] -o $out] status output
+    list $status [string match "*GFil.i*" $output] [glob -nocomplain -directory $out *]
+} -result {1 1 {}}
 
 file delete -force $scratch
 cleanupTests

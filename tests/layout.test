@@ -1,5 +1,5 @@
 # =====================================================================
-#  layout.test : leaf cells, spiral tiler, markers and kit DRC
+#  layout.test : leaf cells, spiral tiler and markers
 # =====================================================================
 
 package require tcltest 2.5
@@ -83,22 +83,6 @@ proc markers {gds} {
     return [run $python [file join $root layout markers.py] $gds]
 }
 
-# Kit DRC: status, elapsed seconds and the violations as {rule x1 y1 x2 y2}
-proc drc {gds} {
-    global root python
-    set start [clock milliseconds]
-    lassign [run $python [file join $root layout drc.py] $gds \
-        --run-dir [file rootname $gds].drc] status output
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\S+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+)$} $line -> rule x1 y1 x2 y2]} {
-            lappend found [list $rule $x1 $y1 $x2 $y2]
-        }
-    }
-    return [list $status $seconds $found $output]
-}
-
 # Top cell of a GDS, flattened, as a dict keyed by "layer/datatype":
 # merged area (um2), merged polygons, raw shapes, bounding box, the
 # lowest-left shape and the texts as {string x y}
@@ -176,67 +160,16 @@ proc paint_of {path} {
 # A .mag file without magscale counts in lambda, 10 nm in this kit,
 # so 0.5 um is 50 units and 2.0 um is 200
 test layout-1.1 {leaf cells hold one tile each at the unit pitch} -body {
-    lmap cell {thesp_segment thesp_corner thesp_underpass thesp_via} {
+    lmap cell {thesp_segment thesp_underpass thesp_via} {
         paint_of [file join $root layout leaf $cell.mag]
     }
-} -result {{{metal7 0 0 50 50}} {{metal7 0 0 50 50}} {{metal6 0 0 50 50}} {{via6 0 0 200 200}}}
+} -result {{{metal7 0 0 50 50}} {{metal6 0 0 50 50}} {{via6 0 0 200 200}}}
 
 test layout-1.2 {leaf cells carry no scale line} -body {
-    lmap cell {thesp_segment thesp_corner thesp_underpass thesp_via} {
+    lmap cell {thesp_segment thesp_underpass thesp_via} {
         regexp -line {^magscale} [slurp [file join $root layout leaf $cell.mag]]
     }
-} -result {0 0 0 0}
-
-# Test structures from tests/cases/leaf_drc.tcl, one kit DRC run
-set leaf [file join $scratch leaf]
-lassign [magic_run [file join $cases leaf_drc.tcl] "" $leaf] leaf_status leaf_output
-set leaf_gds [file join $leaf leaf_drc.gds]
-set leaf_drc [expr {[file isfile $leaf_gds] ? [drc $leaf_gds] : {-1 0 {} {no leaf_drc.gds}}}]
-set structures {}
-if {[file isfile [file join $leaf leaf_drc.expect]]} {
-    foreach line [split [string trim [slurp [file join $leaf leaf_drc.expect]]] \n] {
-        lappend structures [lindex $line 0] [lrange $line 1 4] [lrange $line 5 end]
-    }
-}
-
-test layout-1.3 {test structures are built and checked} -body {
-    list $leaf_status [expr {[llength $structures] / 3}] [lindex $leaf_drc 0]
-} -result {0 17 1}
-
-# Rules broken inside a box, grown by 1 um
-proc broken {found box} {
-    lassign $box left bottom right top
-    set rules {}
-    foreach marker $found {
-        lassign $marker rule x1 y1 x2 y2
-        if {$x1 >= $left - 1 && $x2 <= $right + 1 && $y1 >= $bottom - 1 && $y2 <= $top + 1} {
-            lappend rules $rule
-        }
-    }
-    return [lsort -unique $rules]
-}
-
-foreach {name box rules} $structures {
-    test layout-1.4.$name "DRC of $name: [expr {$rules eq {} ? {clean} : $rules}]" -body {
-        broken [lindex $leaf_drc 2] $box
-    } -result [lsort $rules]
-}
-
-test layout-1.5 {no DRC marker lies outside the structures} -body {
-    set stray {}
-    foreach marker [lindex $leaf_drc 2] {
-        set inside 0
-        foreach {name box rules} $structures {
-            if {[broken [list $marker] $box] ne ""} {
-                set inside 1
-            }
-        }
-        if {!$inside} {
-            lappend stray $marker
-        }
-    }
-    set stray
-} -result {}
+} -result {0 0 0}
 
 # ---------------------------------------------------------------------
 #  Tank spiral
@@ -253,14 +186,14 @@ test layout-2.1 {tiler and marker script succeed and write the three files} -bod
         [lsort [lmap path [glob -nocomplain -directory $spiral tank_1n0.*] {file tail $path}]]
 } -result {0 0 {tank_1n0.gds tank_1n0.mag tank_1n0.markers}}
 
-# Every turn, lead and underpass is an array of its own leaf cell:
-# 2 turns give 8 segments, 9 corner squares and 2 leads
+# Every turn, corner and lead is an array of segment tiles: 2 turns
+# give 8 straight pieces, 9 corner squares and 2 leads
 test layout-2.2 {arrays of each leaf cell} -body {
     set text [slurp [file join $spiral tank_1n0.mag]]
-    lmap cell {thesp_segment thesp_corner thesp_underpass thesp_via} {
+    lmap cell {thesp_segment thesp_underpass thesp_via thesp_tie} {
         regexp -all -line "^use $cell " $text
     }
-} -result {8 11 1 2}
+} -result {19 1 2 1}
 
 # Turns: centre-line length 1344 um at w 30 um, plus half a square at
 # each end, 1344 * 30 + 30 * 30 = 41220 um2. The outer end's square
@@ -325,12 +258,41 @@ test layout-2.11 {a second marker run replaces the markers} -body {
         [llength [field $again 63/0 texts]]
 } -result {0 2 2 1}
 
-set tank_drc [expr {[file isfile $gds] ? [drc $gds] : {-1 0 {} {no tank_1n0.gds}}}]
-puts "layout.test: kit DRC of tank_1n0 took [lindex $tank_drc 1] s"
+# ---------------------------------------------------------------------
+#  Family built by make
+# ---------------------------------------------------------------------
 
-test layout-2.12 {tank spiral is clean in the kit's main DRC rules} -body {
-    list [lindex $tank_drc 0] [lindex $tank_drc 2]
-} -result {0 {}}
+lappend auto_path [file join $root thesp]
+package require thesp
+
+proc area_of {boxes} {
+    set total 0.0
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        set total [expr {$total + ($x2 - $x1) * ($y2 - $y1)}]
+    }
+    return $total
+}
+
+# Each spiral's GDS from make against the shapes Thesp computes: the
+# straight pieces, corner squares and both leads tile TopMetal2 without
+# overlap, the LB landing lies inside its lead
+set spirals [exec make -s --no-print-directory -C $root --eval {spirals: ; @echo $(SPIRALS)} spirals]
+foreach name $spirals {
+    set params [::thesp::params::read [file join $cases $name.par]]
+    dict with params {
+        set drawn [::thesp::geometry::shapes $n $w $s $din]
+        set vias [::thesp::geometry::vias $w]
+    }
+    set expected [list 2 [format %.3f [area_of [concat [dict get $drawn straight] \
+        [dict get $drawn corner] [dict get $drawn lead_la] [dict get $drawn lead_lb]]]] \
+        [expr {2 * $vias}] [format {%.3f %.3f %.3f %.3f} {*}[lindex [dict get $drawn ind] 0]] 2]
+    test layout-6.$name "$name as built: TopMetal2 pieces and area, vias, IND, pins" -body {
+        set built [inspect [file join $root build layout $name.gds]]
+        list [field $built 134/0 polygons] [field $built 134/0 area] [field $built 133/0 shapes] \
+            [field $built 27/0 box] [field $built 27/2 polygons]
+    } -result $expected
+}
 
 # ---------------------------------------------------------------------
 #  Part turn with odd width
@@ -350,11 +312,6 @@ test layout-3.1 {odd width: 3 x 3 vias per landing, 0.5 um in} -body {
     list $odd_status $odd_marker_status [field $odd_layers 133/0 shapes] \
         [field $odd_layers 133/0 first] [field $odd_layers 126/0 box]
 } -result {0 0 18 {3.050 -23.950 3.950 -23.050} {2.000 -25.000 9.000 0.000}}
-
-test layout-3.2 {odd width spiral is clean in the kit's main DRC rules} -body {
-    lassign [drc $odd_gds] status seconds found
-    list $status $found
-} -result {0 {}}
 
 # ---------------------------------------------------------------------
 #  Failures
@@ -419,18 +376,6 @@ test layout-5.7 {marker script fails on a missing GDS} -body {
     lassign [markers [file join $scratch absent.gds]] status output
     list $status [regexp {layout .*absent.gds not found} $output]
 } -result {1 1}
-
-test layout-5.8 {DRC wrapper fails loudly on a missing GDS} -body {
-    lassign [drc [file join $scratch absent.gds]] status seconds found output
-    list $status [regexp {no such layout} $output]
-} -result {2 1}
-
-test layout-5.9 {DRC wrapper leaves a folder of other files alone} -body {
-    set folder [file join $scratch foreign]
-    save [file join $folder keep.txt] "keep\n"
-    lassign [run $python [file join $root layout drc.py] $gds --run-dir $folder] status output
-    list $status [regexp {is not a DRC run folder} $output] [file exists [file join $folder keep.txt]]
-} -result {2 1 1}
 
 file delete -force $scratch
 cleanupTests

@@ -114,10 +114,29 @@ test model-3.3 {fitted tc1 holds at 125 C} -body {
 
 set eps0 8.8541878128e-12
 
-# 3.9 * 8.8542e-12 * 1344e-6 * 30e-6 / 10.83e-6
-test model-4.1 {Cox, total} -body {
+# 1.40 * (3 / 10.83)^0.222 * 10.83 um
+test model-4.0 {fringe strip width, Sakurai and Tamaru edge term} -body {
+    ::thesp::model::fringe_width
+} -match within -result 11.4026
+
+# tracks 1344 * 30 = 40320 um2, outline 4 * 234 + 4 * 110 = 1376 um,
+# fringe 1376 * 11.4026 = 15690 um2, so 56010 um2 in all:
+# 3.9 * 8.8542e-12 * 56010e-12 / 10.83e-6
+test model-4.1 {Cox, total, with the outline fringe} -body {
     dict get $typical cox
-} -match within -result 128.560e-15
+} -match within -result 178.587e-15
+
+# tracks 524 * 2 = 1048 um2, outline 4 * 72 + 4 * 60 = 528 um, fringe
+# 6020.6 um2: 3.9 * 8.8542e-12 * 7068.6e-12 / 10.83e-6. Magic, run on
+# the drawn cell with the TopMetal2 no-fill layer taken off, finds
+# 22.8 fF on it, and the plates alone give 3.34 fF.
+test model-4.1.1 {Cox of a 2 um track is mostly fringe} -body {
+    ::thesp::model::oxide 2 2 2 60
+} -match within -result 22.5379e-15
+
+test model-4.1.2 {outline of the turns, outer and inner} -body {
+    list [::thesp::geometry::outline 2 30 2 110] [::thesp::geometry::outline 2 2 2 60]
+} -result {1376.0 528.0}
 
 # 1 * 30e-6 * 30e-6 * 3.9 * 8.8542e-12 / 2.8e-6
 test model-4.2 {C0, one crossing} -body {
@@ -129,15 +148,15 @@ test model-4.3 {C0, two crossings} -body {
     ::thesp::model::feedthrough 3 10 2 60
 } -match within -result 2.46652e-15
 
-# 2 * 0.5 * 30e-6 / (1344e-6 * 30e-6)
+# 2 * 0.5 * 30e-6 / 56010e-12, the same area as Cox
 test model-4.4 {Rsi per port at 50 ohm*cm} -body {
     dict get $typical rsi
-} -match within -result 744.048
+} -match within -result 535.619
 
-# 11.9 * 8.8542e-12 * 1344e-6 * 30e-6 / (2 * 30e-6)
+# 11.9 * 8.8542e-12 * 56010e-12 / (2 * 30e-6)
 test model-4.5 {Csi per port} -body {
     dict get $typical csi
-} -match within -result 70.8052e-15
+} -match within -result 98.3571e-15
 
 test model-4.6 {Rsi Csi is the relaxation time rho eps_si} -body {
     set branch [::thesp::model::substrate 2 30 2 110 0.5 170.0]
@@ -173,16 +192,16 @@ test model-5.4 {shunt branch lowers Q} -body {
 
 test model-5.5 {tank_1n0 Q at 5 GHz, typical} -body {
     dict get $typical q
-} -match within -result 18.4757
+} -match within -result 17.0756
 
-# 1 / (2 pi sqrt(1.0045e-9 * (11.099e-15 + 128.56e-15 / 2)))
+# 1 / (2 pi sqrt(1.0045e-9 * (11.099e-15 + 178.587e-15 / 2)))
 test model-5.6 {resonance with C = C0 + Cox/2} -body {
     dict get $typical resonance
-} -match within -result 18.2903e9
+} -match within -result 15.8490e9
 
 test model-5.7 {C = C0 + Cox/2} -body {
     dict get $typical c
-} -match within -result 75.3793e-15
+} -match within -result 100.393e-15
 
 test model-5.8 {unknown option} -body {
     ::thesp::model::evaluate $tank -temp 27

@@ -174,5 +174,44 @@ test params-4.9 {s one grid step below TM2.b} -body {
     ::thesp::params::read [sheet {s 1.5u}]
 } -returnCodes error -match glob -result "thesp: *: s = 1.5 um is below the TopMetal2 minimum space of 2.0 um"
 
+# ---------------------------------------------------------------------
+#  Edges of sign-off
+# ---------------------------------------------------------------------
+
+proc signable {changes} {
+    ::thesp::params::signable [::thesp::params::read [sheet $changes]]
+}
+
+test params-5.1 {whole turns are signable} -body {
+    dict get [signable {n 2}] n
+} -result 2.0
+
+test params-5.2 {a quarter turn past two turns is refused} -body {
+    signable {n 2.25}
+} -returnCodes error -match glob -result "thesp: *: n = 2.25 ends in a part turn, and the kit's LVS deck reads d = 0*"
+
+test params-5.3 {three quarters past seven turns is refused} -body {
+    signable {n 7.75 w 2u din 60u}
+} -returnCodes error -match glob -result "thesp: *: n = 7.75 ends in a part turn*"
+
+# w 30, s 2, two turns: the metal runs from the LB landing at
+# -(2 * 32 + 30) = -94 um to din + 62 um, and IND adds 5 um each side,
+# so the IND side is din + 166 um high and din + 134 um across
+test params-5.4 {IND region at the GFil.i side of 400 um} -body {
+    dict get [signable {din 234u}] din
+} -result 234.0
+
+test params-5.5 {IND region one grid step past 400 um is refused} -body {
+    signable {din 234.5u}
+} -returnCodes error -result "thesp: [file join $scratch sheet[expr {$::sheets + 1}].par]: IND region 368.5 x 400.5 um exceeds the 400.0 um side that GFil.i allows"
+
+test params-5.6 {a dict without a file is refused without one} -body {
+    ::thesp::params::signable {n 1.75 w 20 s 2 din 157}
+} -returnCodes error -match glob -result "thesp: n = 1.75 ends in a part turn*"
+
+test params-5.7 {a dict that lacks a size fails} -body {
+    ::thesp::params::signable {n 2 w 30 s 2}
+} -returnCodes error -match glob -result "*din*"
+
 file delete -force $scratch
 cleanupTests

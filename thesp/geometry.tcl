@@ -136,8 +136,8 @@ proc ::thesp::geometry::inset {pin side} {
 }
 
 # Every shape of the spiral, as a dict of lists of {x1 y1 x2 y2} in um:
-#   straight   TopMetal2 between corners (segment tiles)
-#   corner     TopMetal2 squares at the ends of each segment (corner tiles)
+#   straight   TopMetal2 between corners
+#   corner     TopMetal2 squares at the ends of each segment
 #   underpass  TopMetal1 strip from the inner end to the LB landing
 #   via        TopVia2 landing squares at both ends of the underpass
 #   lead_la    TopMetal2 lead from the outer end out past IND
@@ -230,6 +230,13 @@ proc ::thesp::geometry::extents {n w s din} {
     lassign [bbox [concat [dict get $drawn straight] [dict get $drawn corner]]] left bottom right top
     return [dict create dout_x [expr {$right - $left}] dout_y [expr {$top - $bottom}] \
         din_x $din din_y $din dout_max [expr {max($right - $left, $top - $bottom)}]]
+}
+
+# Outline of the turns, outer and inner, in um
+proc ::thesp::geometry::outline {n w s din} {
+    set drawn [extents $n $w $s $din]
+    return [expr {2.0 * ([dict get $drawn dout_x] + [dict get $drawn dout_y])
+                  + 2.0 * ([dict get $drawn din_x] + [dict get $drawn din_y])}]
 }
 
 # Outer diameter of the Mohan expression. For a part turn it is the

@@ -134,12 +134,30 @@ proc ::thesp::model::tc1 {n w s din freq rsh_tm2 rsh_tm1} {
 #  Capacitances and substrate
 # ---------------------------------------------------------------------
 
+# Area that couples the turns to the substrate, in m2: the tracks
+# themselves and a fringe strip along the coil's outer and inner
+# outline. Parallel plates alone hold only a third of what Magic finds
+# on a 2 um track 10 um up (design review finding 10). The strip width
+# is the edge term of Sakurai and Tamaru, "Simple formulas for two- and
+# three-dimensional capacitances", 2.80 (t/h)^0.222 h for both edges of
+# a line. Edges between turns face a neighbour s away and are left out.
+proc ::thesp::model::fringe_width {} {
+    set height [::thesp::process::value h_tm2]
+    set thickness [::thesp::process::value t_tm2]
+    return [expr {1.40 * pow($thickness / $height, 0.222) * $height}]
+}
+
+proc ::thesp::model::coupling_area {n w s din} {
+    set tracks [expr {[::thesp::geometry::length $n $w $s $din] * $w}]
+    set fringe [expr {[fringe_width] * [::thesp::geometry::outline $n $w $s $din]}]
+    return [expr {($tracks + $fringe) * 1e-12}]
+}
+
 # Cox of the turns, total
 proc ::thesp::model::oxide {n w s din} {
     variable eps0
-    set area [expr {[::thesp::geometry::length $n $w $s $din] * $w * 1e-12}]
     set height [expr {[::thesp::process::value h_tm2] * 1e-6}]
-    return [expr {$eps0 * [::thesp::process::value eps_ox] * $area / $height}]
+    return [expr {$eps0 * [::thesp::process::value eps_ox] * [coupling_area $n $w $s $din] / $height}]
 }
 
 # C0 of the underpass crossings
@@ -157,7 +175,7 @@ proc ::thesp::model::substrate {n w s din rho_sub {h_sub ""}} {
     if {$h_sub eq ""} {
         set h_sub [::thesp::process::value h_sub]
     }
-    set area [expr {[::thesp::geometry::length $n $w $s $din] * $w * 1e-12}]
+    set area [coupling_area $n $w $s $din]
     set depth [expr {$h_sub * 1e-6}]
     return [dict create \
         rsi [expr {2.0 * $rho_sub * $depth / $area}] \

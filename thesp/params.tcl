@@ -3,7 +3,7 @@
 # =====================================================================
 
 namespace eval ::thesp::params {
-    namespace export read
+    namespace export read signable
 
     variable keys {name shape n w s din freq}
 }
@@ -106,4 +106,33 @@ proc ::thesp::params::read {path} {
         }
     }
     return $result
+}
+
+# ---------------------------------------------------------------------
+#  Edges of sign-off
+# ---------------------------------------------------------------------
+
+# Refuses a readable spiral that the kit's decks cannot sign off. A
+# part turn brings LA out through a second side of the core, where the
+# LVS deck reads d = 0. Magic writes the GatPoly no-fill layer over
+# IND, and GFil.i bounds that layer's larger side.
+proc ::thesp::params::signable {params} {
+    set where "thesp: "
+    if {[dict exists $params file]} {
+        append where "[dict get $params file]: "
+    }
+    dict with params {
+        if {abs($n - round($n)) > 1e-9} {
+            error "${where}n = $n ends in a part turn, and the kit's LVS deck reads d = 0\
+                for a spiral whose LA lead leaves through a second side; lay out whole turns"
+        }
+        lassign [lindex [dict get [::thesp::geometry::shapes $n $w $s $din] ind] 0] x1 y1 x2 y2
+    }
+    set side [expr {max($x2 - $x1, $y2 - $y1)}]
+    set limit [::thesp::process::value ind_side]
+    if {$side > $limit + 1e-9} {
+        error "${where}IND region [format %g [expr {$x2 - $x1}]] x [format %g [expr {$y2 - $y1}]] um\
+            exceeds the $limit um side that GFil.i allows"
+    }
+    return $params
 }

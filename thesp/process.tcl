@@ -90,6 +90,7 @@ namespace eval ::thesp::process {
 # ---------------------------------------------------------------------
 
 namespace eval ::thesp::process {
+    set rules5_9  "$rules, section 5.9"
     set rules5_22 "$rules, section 5.22"
     set rules5_24 "$rules, section 5.24"
     set rules5_25 "$rules, section 5.25"
@@ -104,10 +105,12 @@ namespace eval ::thesp::process {
     add  tv2_enclosure_tm2 0.50     {}   {}   um    "$rules5_24 (TV2.d)"
     add  tm2_width         2.0      {}   {}   um    "$rules5_25 (TM2.a)"
     add  tm2_space         2.0      {}   {}   um    "$rules5_25 (TM2.b)"
+    add  ind_side          400.0    {}   {}   um    "$rules5_9 (GFil.i)" \
+        "Largest side of the GatPoly no-fill layer, which Magic writes over IND."
     add  tm2_space_wide    5.0      {}   {}   um    "$rules5_25 (TM2.bR) and $rules6_12" \
         "Not checked inside IND, so the spiral keeps 2.0 um spacing at any width."
 
-    unset spec2_13 spec2_14 spec2_16 rules5_22 rules5_24 rules5_25 rules6_12
+    unset spec2_13 spec2_14 spec2_16 rules5_9 rules5_22 rules5_24 rules5_25 rules6_12
 }
 
 # ---------------------------------------------------------------------

@@ -22,17 +22,13 @@ proc ::thesp::spice::exact {value} {
 # The deck takes d from the core's extent edges that meet no pin,
 # less 2 (nr_r - 1) s + 2 nr_r w, and counts nr_r as TopMetal2 pieces.
 # With both leads through the bottom edge only the top edge is left,
-# so d = dout_x - 2 s - 4 w. A part turn brings LA out through a
-# second side, every edge then meets a pin and the deck reads d = 0.
+# so d = dout_x - 2 s - 4 w.
 proc ::thesp::spice::deck_values {params} {
+    ::thesp::params::signable $params
     set n [dict get $params n]
     set w [dict get $params w]
     set s [dict get $params s]
     set din [dict get $params din]
-    if {abs($n - round($n)) > 1e-9} {
-        error "thesp: the kit's LVS deck reads d = 0 for a spiral of $n turns,\
-            whose LA lead leaves through a second side; lay out whole turns"
-    }
     set dout [dict get [::thesp::geometry::extents $n $w $s $din] dout_x]
     return [dict create \
         w     [format %gu $w] \

@@ -15,7 +15,6 @@ namespace eval ::thesp::tiler {
     # leaf cell and edge length in um
     variable leaves {
         segment    {thesp_segment    0.5}
-        corner     {thesp_corner     0.5}
         underpass  {thesp_underpass  0.5}
         via        {thesp_via        2.0}
         tie        {thesp_tie        2.0}
@@ -192,9 +191,11 @@ proc ::thesp::tiler::main {} {
     cellname create $name
     load $name
 
-    # turns, leads and underpass
+    # Corners are tiled from segment tiles. The square corner is what the
+    # Mohan square coefficients and the kit's LVS deck take, and a mitre
+    # would need a leaf cell for every track width.
     set tiles [dict create]
-    foreach {key kind} {straight segment corner corner lead_la corner lead_lb corner underpass underpass} {
+    foreach {key kind} {straight segment corner segment lead_la segment lead_lb segment underpass underpass} {
         foreach rect [dict get $drawn $key] {
             dict incr tiles $kind [fill $kind $rect]
         }
