@@ -53,7 +53,7 @@ that covers it. A row whose cover is not built yet says so.
      - ``thesp pi`` writes the extracted shunt branch at the locked
        resistivity that gives the lowest Q.
      - tests/model.test (model-6.1 to 6.8). For tank_1n0 at 5 GHz
-       ``thesp pi`` gives Q 17.70 at 37.5 ohm-cm and 18.48 at
+       ``thesp pi`` gives Q 16.15 at 37.5 ohm-cm and 17.08 at
        50 ohm-cm, and writes the former.
    * - 5
      - Geometry check rejects good spirals and misses two shorts
@@ -156,7 +156,7 @@ Each is listed with its state in this release.
 3 Findings of the first layout
 ==============================
 
-The first spiral through the kit's DRC and LVS decks showed the points
+The first spirals through the kit's DRC and LVS decks showed the points
 below.
 
 .. list-table::
@@ -214,4 +214,91 @@ below.
        and GFil.i caps the area of that layer at 400 by 400 um.
      - The sizer must keep the IND box within that area.
      - Sizer. Not built yet, listed with thesp:sizer in
+       signoff/pending.
+   * - 3.6
+     - Magic keeps no fringe under the TopMetal2 no-fill layer
+     - low
+     - Magic's inductor type writes a no-fill layer on every level over
+       IND. Read back from the GDS, the TopMetal2 one leaves Magic with
+       the area term alone, 4.2 fF on ind_w2_n2 against 22.8 fF with
+       that layer taken off, so pex compares a spiral against a figure
+       several times too low.
+     - None in the layout, since the markers are the kit's. Thesp's
+       model holds the fringe itself (finding 10), and the figures are
+       recorded in doc/spiral.md section 4.
+     - Probe on ind_w2_n2, ind_w2_n8, ind_w7_n3 and tank_1n0 with the
+       layer removed.
+   * - 3.7
+     - The corner tile was the segment tile
+     - low
+     - thesp_corner.mag held the same 0.5 um TopMetal2 square as
+       thesp_segment.mag.
+     - Corners are tiled from segment tiles and the corner cell is
+       removed. The square corner is what the Mohan square coefficients
+       and the kit's deck take, and a mitre would need a cell for every
+       width.
+     - tests/layout.test (layout-1.1, layout-2.2), doc/spiral.md
+       section 2.
+
+4 Review of the changed plan
+============================
+
+The plan was reviewed a second time after the first landing, with
+short ngspice runs and one Magic extraction. The findings are listed
+below with their state in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 24 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 9
+     - The plain MOS model has no channel loss
+     - high
+     - The quasi-static sg13_lv_nmos shows varactor Q of 205 to 847 at
+       5 GHz and slow_hot where the RF form (rfmode=1) shows 4.9 to 38,
+       so tank Q and swing read high.
+     - The varactor is characterised and simulated as the kit's RF MOS
+       device, one instance per finger.
+     - Varactor study and the tank and osc benches. Not built yet,
+       listed with vco:spec in signoff/pending.
+   * - 10
+     - The spiral family at the grid's edges cannot pass signoff
+     - medium
+     - A parallel-plate shunt branch on a 2 um track holds about a third
+       of Magic's capacitance on plain parallel lines. Part turns read
+       d = 0 in the kit's deck, and w = 30 um with 8 turns exceeds
+       GFil.i.
+     - Whole turns and an IND side of at most 400 um are rules of
+       ``::thesp::params::signable``. The capacitance is mended in the
+       model, with a fringe strip along the coil's outline, and needs no
+       least-width rule. Inside IND the pex failure did not occur, see
+       3.6.
+     - Full signoff run: drc, lvs and pex pass on the eight family
+       cells of doc/spiral.md section 5. tests/params.test
+       (params-5.1 to 5.7), tests/model.test (model-4.0 to 4.1.2),
+       tests/family.test.
+   * - 11
+     - The wiring resistance is counted twice after layout
+     - low
+     - Magic extracts the DC resistance of the leads and VDD link, and
+       the plan also added it to the pi model, about 6.7 % more series
+       loss.
+     - The pi model takes the wiring's inductance and only its
+       skin-effect excess over the DC resistance.
+     - Not built yet (no VCO layout), listed with vco:spec in
+       signoff/pending.
+   * - 12
+     - The band row as worded can never pass
+     - low
+     - Taking the worst over all tuning points of
+       min(4800 - f, f - 5200) is at most -200 MHz.
+     - cover_mhz is min(4800 - lowest fmin, highest fmax - 5200) over
+       all points.
+     - osc bench. Not built yet, listed with vco:spec in
        signoff/pending.

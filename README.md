@@ -4,7 +4,7 @@ Thesp sizes square spiral inductors on the TopMetal2 layer of IHP SG13G2 and bui
 
 ## 1 Use
 
-The two commands below build everything and run the project's tests from the repository root.
+The commands below build everything and run the project's tests from the repository root.
 
 | Command | Does |
 |---|---|
@@ -19,7 +19,7 @@ The Thesp command itself takes a parameter file.
 | `bin/thesp pi FILE [-o DIR]` | DIR/NAME_pi.lib, the inductor2 pi subcircuit, and DIR/NAME_extracted.spice, the spiral cell's own extraction (default DIR build/thesp) |
 | `bin/thesp layout FILE [-o DIR]` | DIR/NAME.mag and DIR/NAME.gds, tiled in Magic with the kit's inductor markers (default DIR build/layout) |
 
-A parameter file holds one `key value` pair per line, with values in SPICE notation. The keys are name, shape, n (turns, in quarter turns), w, s, din and freq, and each is required once. tests/cases/tank_1n0.par is the 1 nH tank spiral of the VCO.
+A parameter file holds one `key value` pair per line, with values in SPICE notation. The keys are name, shape, n (turns, in quarter turns), w, s, din and freq, and each is required once. tests/cases/tank_1n0.par is the 1 nH tank spiral of the VCO. Both commands refuse a spiral that the kit's decks cannot sign off (a part turn, or an IND region over 400 um on a side), and doc/spiral.md gives the cell, its leaf cells and these edges.
 
 ## 2 Tools
 
@@ -40,7 +40,7 @@ The project needs the tools below. .ci/run installs the Debian packages of those
 
 signoff/vco.limits.toml and the starting pending list are copies of the locked specification. They are refreshed with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff lock` compares them. signoff/vco.toml includes the limits and names the cells, their schematics, the project's own extracted netlists and the spiral models.
 
-The spiral cell tank_1n0 is checked by the kit's KLayout DRC and LVS decks through signoff. Magic cannot extract an inductor, so the cell's extracted netlist is written by `thesp pi`: the inductor2 instance with shunt=0, and the oxide and substrate branches of each port as plain numbers at the substrate resistivity that gives the lowest Q.
+The spiral cell tank_1n0 and a family of seven spirals at the edges of the drawing grid (doc/spiral.md section 5) are checked by the kit's KLayout DRC and LVS decks through signoff, which holds the leaf cells and the tiler clean. The project runs no DRC deck of its own. Magic cannot extract an inductor, so each cell's extracted netlist is written by `thesp pi`: the inductor2 instance with shunt=0, and the oxide and substrate branches of each port as plain numbers at the substrate resistivity that gives the lowest Q. The family's parameter files and schematics are in tests/cases/, and tests/family.test holds every spiral that `make` draws to a cell of signoff/vco.toml.
 
 ## 4 Continuous integration
 

@@ -1,0 +1,84 @@
+# Thesp square spiral cell
+
+## 1 Cell
+
+A Thesp spiral is a square TopMetal2 coil whose inner end leaves through a TopMetal1 underpass, drawn by `thesp layout` from a parameter file (n, w, s, din). The cell carries the kit's inductor markers, so the kit's KLayout LVS deck extracts it as one inductor2, and it is modelled by the lumped pi subcircuit that `thesp pi` writes. The ports are listed below.
+
+| Port | Layer | Function |
+|---|---|---|
+| LA | TopMetal2 | outer end, lead through the bottom edge of IND |
+| LB | TopMetal2 | inner end, brought out under the turns by the underpass |
+| VSS | Metal1 | substrate, through a 2 um pSD tie beside the LB lead |
+
+## 2 Leaf cells and tiling
+
+The spiral is tiled from the hand-drawn leaf cells below. Every turn, corner, lead and landing is an array of one cell, placed from the same segment list that gives the model its length.
+
+| Cell | Tile | Contents |
+|---|---|---|
+| thesp_segment | 0.5 x 0.5 um | TopMetal2, for straight pieces, corners and leads |
+| thesp_underpass | 0.5 x 0.5 um | TopMetal1 |
+| thesp_via | 2.0 x 2.0 um | one 0.9 um TopVia2 with its TopMetal1 and TopMetal2, 1.1 um apart in an array |
+| thesp_tie | 2.0 x 2.0 um | pSD Activ, contacts and Metal1 for VSS |
+
+Corners are tiled from segment tiles, because the square corner is the shape that the Mohan square coefficients and the kit's LVS deck assume, while a 45-degree mitre would need a corner cell for every track width and change L and R by less than the model's own uncertainty. The earlier corner cell was the same 0.5 um TopMetal2 square as the segment cell and has been removed.
+
+## 3 Edges of sign-off
+
+Not every spiral on the drawing grid (n in quarter turns from 1.5 to 8, w and s on 0.5 um) can be signed off. `::thesp::params::signable` holds the rules below, and `thesp pi`, `thesp layout` and the sizer refuse a spiral that breaks one before anything is written.
+
+| Rule | Reason | Test just past it |
+|---|---|---|
+| whole turns only | A part turn brings LA out through a second side of the core, and the kit's LVS deck then reads d = 0. | params-5.2 (n = 2.25), params-5.3 (n = 7.75) |
+| larger side of IND at most 400 um | Magic writes the GatPoly no-fill layer over IND, and GFil.i flags that layer where its bounding box is larger than 400 um on a side. | params-5.5 (din 234.5 um, IND 368.5 x 400.5 um) |
+
+The reader's own limits (TM2.a, TM2.b, s at most 3w, the quarter-turn and 0.5 um grids) stand before these.
+
+Design review finding 10 expected narrow tracks with 2 or 3 turns to fail pex, because parallel plates hold about a third of what Magic finds on 2 um lines. Thesp answers it with a fringe term in the model (section 4) and no least-width rule, because the missing capacitance is a fault of the model at every width and not an edge of the grid. Inside IND the failure did not occur. Under the TopMetal2 no-fill layer (134/23) that Magic writes over IND, Magic's extraction keeps the area term alone (4.2 fF on ind_w2_n2), and a `signoff run --only pex` of the whole family on parallel-plate netlists, before the fringe term was added, passed every cell (ind_w2_n2 at 7.0 fF against 4.2 fF).
+
+## 4 Capacitance to the substrate
+
+The oxide and substrate branches share one coupling area, made of the tracks themselves (l w) and a fringe strip along the coil's outer and inner outline. The strip is 1.40 (t/h)^0.222 h wide at each edge, the edge term of Sakurai and Tamaru, "Simple formulas for two- and three-dimensional capacitances". With TopMetal2 3.0 um thick and 10.83 um over the substrate, this is 11.40 um. Edges between turns face a neighbour only s away and are left out. Rsi and Csi take the same area, so Rsi Csi stays equal to the relaxation time rho_sub eps_si.
+
+The table below compares Thesp's Cox with Magic's extraction of the drawn cell. It comes from a probe that took the TopMetal2 no-fill layer off the flattened GDS and ran signoff's extraction script on it in Magic with the kit's rc file. Magic's figure also holds the leads and the tie.
+
+| Cell | Parallel plates (fF) | Thesp Cox (fF) | Magic, no-fill layer removed (fF) |
+|---|---|---|---|
+| ind_w2_n2 | 3.34 | 22.54 | 22.8 |
+| ind_w2_n8 | 18.3 | 44.5 | 59.0 |
+| ind_w7_n3 | 22.6 | 47.3 | 52.2 |
+| tank_1n0 | 128.6 | 178.6 | 200.3 |
+
+At 2 um the fringe holds most of the capacitance. The model still reads 10 to 25 % below Magic on the cells with many turns or wide tracks, where the edges between turns and the leads carry fringe that the strip leaves out.
+
+## 5 Family
+
+The spirals below are built by `make` beside the tank spiral and listed as cells in signoff/vco.toml, each with its parameter file and schematic in tests/cases/ and its extracted netlist from `thesp pi`. Together they reach the narrowest and widest track, the least and the widest spacing, the fewest and most whole turns, an odd track width and the largest IND region. L, Q and the resonance are from `thesp pi` at 5 GHz, Q at 50 ohm-cm and at 37.5 ohm-cm, the resistivity of lowest Q.
+
+| Cell | n | w (um) | s (um) | din (um) | L (nH) | Q, 50 ohm-cm | Q, 37.5 ohm-cm | 1/(2 pi sqrt(LC)) (GHz) | IND (um) |
+|---|---|---|---|---|---|---|---|---|---|
+| tank_1n0 | 2 | 30 | 2 | 110 | 1.004 | 17.08 | 16.15 | 15.8 | 244 x 276 |
+| ind_w2_n2 | 2 | 2 | 2 | 60 | 0.662 | 2.12 | 2.11 | 58.1 | 82 x 86 |
+| ind_w2_n3 | 3 | 2 | 2 | 60 | 1.358 | 2.94 | 2.93 | 38.0 | 90 x 94 |
+| ind_w2_n8 | 8 | 2 | 2 | 60 | 8.736 | 4.78 | 4.58 | 11.3 | 130 x 134 |
+| ind_w7_n3 | 3 | 7 | 2 | 60 | 1.230 | 8.22 | 8.14 | 28.8 | 120 x 129 |
+| ind_w30_n3 | 3 | 30 | 2 | 40 | 1.224 | 15.79 | 14.74 | 13.3 | 238 x 270 |
+| ind_w30_d234 | 2 | 30 | 2 | 234 | 2.205 | 9.90 | 8.56 | 8.3 | 368 x 400 |
+| ind_w4_s12 | 2 | 4 | 12 | 60 | 0.553 | 3.28 | 3.28 | 53.8 | 110 x 126 |
+
+ind_w30_d234 is sized for 3 GHz, since its resonance lies below twice 5 GHz. Every other cell resonates above 10 GHz.
+
+In the full `signoff run signoff/vco.toml` of this release every family cell passed drc, lvs (through the kit's KLayout deck, for its inductor2) and pex. The capacitance that pex found in each extracted netlist is given below beside Magic's figure for the same layout, read from the run's flat.spice of each cell.
+
+| Cell | Thesp netlist (fF) | Magic (fF) | Ratio |
+|---|---|---|---|
+| tank_1n0 | 375.3 | 150.9 | 2.49 |
+| ind_w2_n2 | 47.4 | 4.2 | 11.4 |
+| ind_w2_n3 | 54.0 | 6.4 | 8.4 |
+| ind_w2_n8 | 93.5 | 19.8 | 4.7 |
+| ind_w7_n3 | 99.4 | 25.6 | 3.9 |
+| ind_w30_n3 | 398.7 | 175.9 | 2.3 |
+| ind_w30_d234 | 650.5 | 247.1 | 2.6 |
+| ind_w4_s12 | 65.6 | 10.2 | 6.5 |
+
+The netlist figure is the sum of Cox/2, Csi and their twins at both ports, as pex adds them. One signoff configuration includes one pi model for inductor2, the tank spiral's, so the family cells are judged on layout and netlists and are simulated by no bench.
