@@ -136,11 +136,11 @@ proc ::thesp::model::tc1 {n w s din freq rsh_tm2 rsh_tm1} {
 
 # Area that couples the turns to the substrate, in m2: the tracks
 # themselves and a fringe strip along the coil's outer and inner
-# outline. Parallel plates alone hold only a third of what Magic finds
-# on a 2 um track 10 um up (design review finding 10). The strip width
-# is the edge term of Sakurai and Tamaru, "Simple formulas for two- and
-# three-dimensional capacitances", 2.80 (t/h)^0.222 h for both edges of
-# a line. Edges between turns face a neighbour s away and are left out.
+# outline, since the plates alone miss most of a narrow track's
+# capacitance 10.8 um up. The strip width is the edge term of Sakurai
+# and Tamaru, "Simple formulas for two- and three-dimensional
+# capacitances", 2.80 (t/h)^0.222 h for both edges of a line. Edges
+# between turns face a neighbour s away and are left out.
 proc ::thesp::model::fringe_width {} {
     set height [::thesp::process::value h_tm2]
     set thickness [::thesp::process::value t_tm2]
