@@ -25,7 +25,7 @@ Corners are tiled from segment tiles, because the square corner is the shape tha
 
 ## 3 Edges of sign-off
 
-Not every spiral on the drawing grid (n in quarter turns from 1.5 to 8, w and s on 0.5 um) can be signed off. `::thesp::params::signable` holds the rules below, and `thesp pi`, `thesp layout` and the sizer refuse a spiral that breaks one before anything is written.
+Not every spiral on the drawing grid (n in quarter turns from 1.5 to 8, w and s on 0.5 um) can be signed off. `::thesp::params::signable` holds the rules below. `thesp pi` and `thesp layout` refuse a spiral that breaks one before anything is written, and the sizer, not built yet, is to keep only spirals that pass.
 
 | Rule | Reason | Test just past it |
 |---|---|---|
