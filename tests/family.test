@@ -170,7 +170,7 @@ test family-2.5 {one IND region at the GFil.i side} -body {
     set largest 0.0
     foreach {name params} $family {
         dict with params {
-            lassign [lindex [dict get [::thesp::geometry::shapes $n $w $s $din] ind] 0] x1 y1 x2 y2
+            lassign [::thesp::geometry::ind_box $n $w $s $din] x1 y1 x2 y2
         }
         set largest [expr {max($largest, $x2 - $x1, $y2 - $y1)}]
     }

@@ -7,6 +7,9 @@ namespace import ::tcltest::*
 configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root thesp]
+package require thesp
+
 set cases [file join $root tests cases]
 set tank [file join $cases tank_1n0.par]
 set odd [file join $cases leaf_spiral_odd.par]
@@ -261,9 +264,6 @@ test layout-2.11 {a second marker run replaces the markers} -body {
 # ---------------------------------------------------------------------
 #  Family built by make
 # ---------------------------------------------------------------------
-
-lappend auto_path [file join $root thesp]
-package require thesp
 
 proc area_of {boxes} {
     set total 0.0

@@ -232,6 +232,11 @@ proc ::thesp::geometry::extents {n w s din} {
         din_x $din din_y $din dout_max [expr {max($right - $left, $top - $bottom)}]]
 }
 
+# IND region {x1 y1 x2 y2}, also the PWell block
+proc ::thesp::geometry::ind_box {n w s din} {
+    return [lindex [dict get [shapes $n $w $s $din] ind] 0]
+}
+
 # Outline of the turns, outer and inner, in um
 proc ::thesp::geometry::outline {n w s din} {
     set drawn [extents $n $w $s $din]

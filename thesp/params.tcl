@@ -126,7 +126,7 @@ proc ::thesp::params::signable {params} {
             error "${where}n = $n ends in a part turn, and the kit's LVS deck reads d = 0\
                 for a spiral whose LA lead leaves through a second side; lay out whole turns"
         }
-        lassign [lindex [dict get [::thesp::geometry::shapes $n $w $s $din] ind] 0] x1 y1 x2 y2
+        lassign [::thesp::geometry::ind_box $n $w $s $din] x1 y1 x2 y2
     }
     set side [expr {max($x2 - $x1, $y2 - $y1)}]
     set limit [::thesp::process::value ind_side]
