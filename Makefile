@@ -2,34 +2,56 @@
 #  Makefile : builds Thesp's netlists and layouts, runs the tests
 # =====================================================================
 
-# tank spiral and the family that holds the leaf cells to sign-off
-SPIRALS := tank_1n0 ind_w2_n2 ind_w2_n3 ind_w2_n8 ind_w7_n3 ind_w30_n3 \
+# tank spiral, sized by thesp size, and the family that holds the
+# leaf cells to sign-off, from parameter files
+SIZED   := tank_1n0
+FAMILY  := ind_w2_n2 ind_w2_n3 ind_w2_n8 ind_w7_n3 ind_w30_n3 \
            ind_w30_d234 ind_w4_s12
+SPIRALS := $(SIZED) $(FAMILY)
 PARAMS  := tests/cases
 BUILD   := build
+
+# parameter file of one spiral
+params = $(if $(filter $1,$(SIZED)),$(BUILD)/thesp/$1.par,$(PARAMS)/$1.par)
 
 THESP   := bin/thesp
 PI      := $(foreach name,$(SPIRALS),$(BUILD)/thesp/$(name)_pi.lib $(BUILD)/thesp/$(name)_extracted.spice)
 GDS     := $(foreach name,$(SPIRALS),$(BUILD)/layout/$(name).gds)
+PLOTS   := $(foreach name,$(SIZED),$(BUILD)/thesp/$(name)_q.png)
 SOURCES := $(wildcard thesp/*.tcl) $(THESP)
 LEAVES  := $(wildcard layout/leaf/*.mag) layout/markers.py
 
 .PHONY: all test signoff clean
 
-all: $(PI) $(GDS)
+all: $(PI) $(GDS) $(PLOTS)
+
+.SECONDEXPANSION:
+
+# ---------------------------------------------------------------------
+#  Tank spiral
+# ---------------------------------------------------------------------
+
+$(BUILD)/thesp/tank_1n0.par: $(SOURCES)
+	$(THESP) size -L 1n -f 5G -footprint 250u -name tank_1n0 -o $(BUILD)/thesp
+
+$(BUILD)/thesp/tank_1n0_q.png: $(BUILD)/thesp/tank_1n0_q.dat thesp/q_plot.gp
+	gnuplot -e "data='$<'; out='$@'; name='tank_1n0'; design=5" thesp/q_plot.gp
+
+$(BUILD)/thesp/%_q.dat: $$(call params,$$*) $(SOURCES)
+	$(THESP) sweep $< -o $(BUILD)/thesp
 
 # ---------------------------------------------------------------------
 #  Pi models and extracted netlists
 # ---------------------------------------------------------------------
 
-$(BUILD)/thesp/%_pi.lib $(BUILD)/thesp/%_extracted.spice &: $(PARAMS)/%.par $(SOURCES)
+$(BUILD)/thesp/%_pi.lib $(BUILD)/thesp/%_extracted.spice &: $$(call params,$$*) $(SOURCES)
 	$(THESP) pi $< -o $(BUILD)/thesp
 
 # ---------------------------------------------------------------------
 #  Spiral layouts
 # ---------------------------------------------------------------------
 
-$(BUILD)/layout/%.gds: $(PARAMS)/%.par $(SOURCES) $(LEAVES)
+$(BUILD)/layout/%.gds: $$(call params,$$*) $(SOURCES) $(LEAVES)
 	$(THESP) layout $< -o $(BUILD)/layout
 
 # ---------------------------------------------------------------------

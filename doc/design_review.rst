@@ -52,9 +52,11 @@ that covers it. A row whose cover is not built yet says so.
        high.
      - ``thesp pi`` writes the extracted shunt branch at the locked
        resistivity that gives the lowest Q.
-     - tests/model.test (model-6.1 to 6.8). For tank_1n0 at 5 GHz
-       ``thesp pi`` gives Q 16.15 at 37.5 ohm-cm and 17.08 at
-       50 ohm-cm, and writes the former.
+     - tests/model.test (model-6.1 to 6.8) and tests/sizer.test
+       (sizer-7.2, sizer-7.3) on the sized tank_1n0 that ``make``
+       writes. At 5 GHz ``thesp pi`` gives it Q 16.21 at 37.5 ohm-cm,
+       17.12 at 50 ohm-cm and 17.81 at 62.5 ohm-cm, and its extracted
+       netlist carries Rsi and Csi of the first.
    * - 5
      - Geometry check rejects good spirals and misses two shorts
      - medium
@@ -81,7 +83,11 @@ that covers it. A row whose cover is not built yet says so.
        million in all.
      - Fixed grid, secant steps on din, closed-form resonance filter,
        exact resonance for the winner only.
-     - Sizer benchmark and its count test. Not built yet.
+     - benches/sizer_benchmark.tcl (tests/benchmark.test) and the count
+       test sizer-4.9, which bounds the default search at 100 000
+       closed-form evaluations. The default search makes 47 697
+       (40 177 of L, 7 520 of the network) over 18 879 combinations of
+       n, w and s, in 0.9 to 1.5 s on one core.
 
 The review also noted that the PWell block must lie exactly on IND, that
 a footprint of about 230 um is needed for tank Q at slow_hot, and that a
@@ -149,9 +155,11 @@ Each is listed with its state in this release.
      - ``::thesp::geometry::extents`` gives both drawn axes from the
        segment list. The sizer and the geometry check take them, and
        the Mohan dout serves the inductance alone.
-     - tests/geometry.test, n = 1.75 case (219 and 241 um). The sizer
-       and geometry check are not built yet and carry the rule in their
-       pending rows.
+     - tests/geometry.test, n = 1.75 case (219 and 241 um), and
+       tests/sizer.test (sizer-4.4), which holds both drawn axes of every
+       spiral the sizer keeps to the footprint. The sizer keeps whole
+       turns only (sizer-4.6). The geometry check is not built yet and
+       carries the rule in its pending row.
 
 3 Findings of the first layout
 ==============================
@@ -213,8 +221,9 @@ below.
      - Magic's inductor type writes the GatPoly no-fill layer over IND,
        and GFil.i caps the area of that layer at 400 by 400 um.
      - The sizer must keep the IND box within that area.
-     - Sizer. Not built yet, listed with thesp:sizer in
-       signoff/pending.
+     - ``::thesp::params::signable`` (params-5.4, 5.5), which the sizer
+       applies to its winner, and tests/sizer.test (sizer-1.1 for the
+       closed-form IND box, sizer-4.5 for the kept spirals).
    * - 3.6
      - Magic keeps no fringe under the TopMetal2 no-fill layer
      - low

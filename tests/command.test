@@ -8,7 +8,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set thesp [file join $root bin thesp]
-set tank [file join $root tests cases tank_1n0.par]
+set tank [file join $root tests cases hand_1n0.par]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] thesp-command-[pid]]
 file delete -force $scratch
@@ -49,7 +49,7 @@ proc run {args} {
     return [list 0 $output]
 }
 
-# Parameter file from the tank_1n0 lines with one line replaced
+# Parameter file from the hand_1n0 lines with one line replaced
 proc sheet {name line} {
     global scratch tank
     set channel [open $tank r]
@@ -68,7 +68,7 @@ test command-1.1 {pi writes the library and the extracted netlist} -body {
     set out [folder]
     lassign [run $thesp pi $tank -o $out] status output
     list $status [lsort [lmap path [glob -directory $out *] {file tail $path}]]
-} -result {0 {tank_1n0_extracted.spice tank_1n0_pi.lib}}
+} -result {0 {hand_1n0_extracted.spice hand_1n0_pi.lib}}
 
 test command-1.2 {pi prints the figures labelled} -body {
     lassign [run $thesp pi $tank -o [folder]] status output
@@ -95,7 +95,7 @@ test command-1.3 {default folder is build/thesp} -body {
     cd $work
     lassign [run $thesp pi $tank] status output
     cd $here
-    list $status [file isfile [file join $work build thesp tank_1n0_pi.lib]]
+    list $status [file isfile [file join $work build thesp hand_1n0_pi.lib]]
 } -result {0 1}
 
 # ---------------------------------------------------------------------
@@ -145,8 +145,8 @@ test command-2.7.2 {an IND region past GFil.i writes nothing} -body {
 } -result {1 1 0}
 
 test command-2.8 {unknown command} -body {
-    lassign [run $thesp size $tank] status output
-    list $status [string match "thesp: unknown command 'size'*usage:*" $output]
+    lassign [run $thesp grow $tank] status output
+    list $status [string match "thesp: unknown command 'grow'*usage:*" $output]
 } -result {1 1}
 
 test command-2.9 {no parameter file} -body {
@@ -180,7 +180,7 @@ save [file join $tools magic] [join {
     {  magic-fails) echo "stand-in magic failed" >&2; exit 1 ;;}
     {  no-gds) exit 0 ;;}
     {esac}
-    {printf 'gds' > "$THESP_OUT/tank_1n0.gds"}
+    {printf 'gds' > "$THESP_OUT/hand_1n0.gds"}
 } \n]\n
 save [file join $tools python] [join {
     {#!/bin/sh}
@@ -217,8 +217,8 @@ proc layout {mode args} {
 test command-3.1 {layout runs magic on the tiler, then the marker script} -body {
     set out [folder]
     lassign [layout ok $tank -o $out] status output
-    list $status [slurp [file join $out magic.args]] [file isfile [file join $out tank_1n0.gds]] \
-        [expr {[slurp [file join $out python.args]] eq "$copy/layout/markers.py $out/tank_1n0.gds"}]
+    list $status [slurp [file join $out magic.args]] [file isfile [file join $out hand_1n0.gds]] \
+        [expr {[slurp [file join $out python.args]] eq "$copy/layout/markers.py $out/hand_1n0.gds"}]
 } -result [list 0 "-dnull -noconsole -rcfile $kit/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $copy/thesp/tiler.tcl" 1 1]
 
 test command-3.2 {layout passes the parameter file} -body {
@@ -234,7 +234,7 @@ test command-3.3 {layout fails when magic fails} -body {
 
 test command-3.4 {layout fails when magic writes no GDS} -body {
     lassign [layout no-gds $tank -o [folder]] status output
-    list $status [string match "*thesp: magic wrote no '*tank_1n0.gds'*" $output]
+    list $status [string match "*thesp: magic wrote no '*hand_1n0.gds'*" $output]
 } -result {1 1}
 
 test command-3.5 {layout fails when the marker script fails} -body {
@@ -259,6 +259,161 @@ test command-3.8 {layout refuses an IND region past GFil.i before magic runs} -b
     lassign [layout ok [sheet wide {din 234.5u}] -o $out] status output
     list $status [string match "*GFil.i*" $output] [glob -nocomplain -directory $out *]
 } -result {1 1 {}}
+
+# ---------------------------------------------------------------------
+#  thesp size
+# ---------------------------------------------------------------------
+
+# The reader and the model, to check the file that size writes
+lappend auto_path [file join $root thesp]
+package require thesp
+
+# Rows of the size table, each a list: n w s din dout L R Q LC Im(Y11)
+proc rows {output} {
+    set result {}
+    set inside 0
+    foreach line [split $output \n] {
+        if {[regexp {^\s*n\s+w um} $line]} {
+            set inside 1
+        } elseif {$inside && [string trim $line] eq ""} {
+            break
+        } elseif {$inside} {
+            lappend result [regexp -all -inline {\S+} $line]
+        }
+    }
+    return $result
+}
+
+# Names in a folder, hidden ones too
+proc contents {path} {
+    set names {}
+    foreach entry [glob -nocomplain -directory $path * .*] {
+        if {[file tail $entry] ni {. ..}} {
+            lappend names [file tail $entry]
+        }
+    }
+    return [lsort $names]
+}
+
+test command-4.1 {size with no flags prints the table and writes nothing} -setup {
+    set here [pwd]
+    set work [folder]
+    cd $work
+} -body {
+    lassign [run $thesp size] status output
+    set first [lindex [rows $output] 0]
+    list $status \
+        [regexp {\n\s*n\s+w um\s+s um\s+din um\s+dout um\s+L nH\s+R ohm\s+Q\s+LC GHz\s+Im\(Y11\) GHz\n} $output] \
+        [lrange $first 0 4] [expr {abs([lindex $first 5] - 0.9914) < 1e-4}] \
+        [expr {abs([lindex $first 7] - 17.12) < 0.01}] [contents $work]
+} -cleanup {
+    cd $here
+} -result {0 1 {2 30 2 108.5 232.5} 1 1 {}}
+
+test command-4.2 {size -name -o writes a parameter file that pi takes} -body {
+    set out [folder]
+    lassign [run $thesp size -name tank -o $out] status output
+    set path [file join $out tank.par]
+    set params [::thesp::params::read $path]
+    set header [string match "*\n# Written by thesp size -L 1n -f 5G -footprint 250u -shape square -objective q.\n*" \
+        [slurp $path]]
+    lassign [run $thesp pi $path -o [file join $out pi]] pi_status pi_output
+    list $status [contents $out] [string match "*\nwrote $path" $output] \
+        [lmap key {n w s din freq} {format %g [dict get $params $key]}] $header \
+        $pi_status [contents [file join $out pi]]
+} -result {0 {pi tank.par} 1 {2 30 2 108.5 5e+09} 1 0 {tank_extracted.spice tank_pi.lib}}
+
+test command-4.3 {size reads SPICE suffixes on -L, -f and -footprint} -body {
+    set out [folder]
+    lassign [run $thesp size -L 2n -f 3G -footprint 300u -o $out] status output
+    set params [::thesp::params::read [file join $out spiral.par]]
+    set l [::thesp::model::inductance [dict get $params n] [dict get $params w] \
+        [dict get $params s] [dict get $params din]]
+    list $status [string match "thesp size: 2 nH at 3 GHz within a 300 um footprint, highest Q\n*" $output] \
+        [expr {abs($l - 2e-9) <= 0.01 * 2e-9 * (1.0 + 1e-9)}] [format %g [dict get $params freq]] \
+        [expr {[lindex [rows $output] 0 4] <= 300}]
+} -result {0 1 1 3e+09 1}
+
+test command-4.4 {size -objective area -q 15 takes a smaller spiral of Q 15 or more} -body {
+    lassign [run $thesp size] status output
+    set default [lindex [rows $output] 0]
+    lassign [run $thesp size -objective area -q 15] status output
+    set table [rows $output]
+    list $status [string match "*smallest area at Q >= 15\n*" $output] \
+        [expr {[lindex $table 0 4] < [lindex $default 4]}] [expr {[lindex $table 0 7] >= 15}] \
+        [lsort -unique [lmap row $table {expr {[lindex $row 7] >= 15}}]]
+} -result {0 1 1 1 1}
+
+# Flags refused: each case gives -o a folder that must not appear
+set refusals {
+    missing-value     {-L}
+    non-numeric       {-L abc}
+    unknown-unit      {-L 1x}
+    unknown-flag      {-colour red}
+    zero              {-L 0}
+    negative          {-L -1n}
+    tight-footprint   {-footprint 20u}
+    above-reach       {-L 1u}
+    below-reach       {-L 1p}
+    unknown-shape     {-shape round}
+    octagonal         {-shape octagonal}
+    twice             {-L 1n -L 2n}
+    q-without-area    {-q 15}
+    area-without-q    {-objective area}
+    unknown-objective {-objective speed}
+    bare-footprint    {-footprint 250}
+    bad-name          {-name 9tank}
+    unreachable-q     {-objective area -q 40}
+    bare-frequency    {-f 5}
+    low-resonance     {-L 20n -f 10G}
+}
+set complaints {
+    missing-value     "thesp: -L needs a value\nusage: thesp size*"
+    non-numeric       "thesp: -L: 'abc' is not a number"
+    unknown-unit      "thesp: -L: unit 'x' in '1x' not understood*"
+    unknown-flag      "thesp: unknown option '-colour' for size\nusage: thesp size*"
+    zero              "thesp: -L must be positive, got 0"
+    negative          "thesp: -L must be positive, got -1n"
+    tight-footprint   "thesp: no spiral of 1 nH fits a 20 um footprint*"
+    above-reach       "thesp: L = 1000 nH is outside the range of the expression*"
+    below-reach       "thesp: L = 0.001 nH is outside the range of the expression*"
+    unknown-shape     "thesp: unknown shape 'round' (only square)"
+    octagonal         "thesp: -shape octagonal is not built yet (only square)"
+    twice             "thesp: -L given twice"
+    q-without-area    "thesp: -q applies to -objective area only"
+    area-without-q    "thesp: -objective area needs -q*"
+    unknown-objective "thesp: unknown objective 'speed' (q or area)"
+    bare-footprint    "thesp: -footprint 250 is read as metres; give it with a unit (250u)"
+    bad-name          "thesp: -name '9tank' must be a letter followed by letters, digits or _"
+    unreachable-q     "thesp: no spiral of 1 nH within a 250 um footprint reaches Q 40 at 5 GHz"
+    bare-frequency    "thesp: -f 5 is read as hertz, below any spiral's use; give it with a unit (5G)"
+    low-resonance     "thesp: every spiral of 20 nH that fits a 250 um footprint resonates below 2 x 10 GHz"
+}
+foreach {case flags} $refusals {
+    test command-4.$case "size refuses $flags and writes nothing" -body {
+        set out [file join [folder] new]
+        lassign [run $thesp size -o $out {*}[dict get $refusals $case]] status output
+        list [expr {$status != 0}] [string match "thesp: *" $output] \
+            [string match [dict get $complaints $case] $output] [file exists $out]
+    } -result {1 1 1 0}
+}
+
+test command-4.5 {size refuses an output folder it cannot make} -body {
+    set work [folder]
+    set blocker [save [file join $work blocker] "a file\n"]
+    set out [file join $blocker tank]
+    lassign [run $thesp size -name tank -o $out] status output
+    list [expr {$status != 0}] [string match "thesp: cannot write '$out/tank.par': *" $output] \
+        [contents $work] [file isfile $blocker] [slurp $blocker]
+} -result {1 1 blocker 1 {a file}}
+
+# A garbled line is command-2.garbled; a non-numeric w is command-2.non-numeric
+test command-4.6 {pi refuses a non-numeric n and writes nothing} -body {
+    set out [file join [folder] new]
+    lassign [run $thesp pi [sheet nonnumeric_n {n two}] -o $out] status output
+    list [expr {$status != 0}] [string match "thesp: *nonnumeric_n.par: n: 'two' is not a number" $output] \
+        [file exists $out]
+} -result {1 1 0}
 
 file delete -force $scratch
 cleanupTests

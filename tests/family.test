@@ -17,10 +17,11 @@ proc slurp {path} {
     return $text
 }
 
-# Spirals that make draws
+# Spirals that make draws, each with the parameter file it reads
 proc spirals {} {
     global root
-    exec make -s --no-print-directory -C $root --eval {spirals: ; @echo $(SPIRALS)} spirals
+    exec make -s --no-print-directory -C $root \
+        --eval {spirals: ; @echo $(foreach name,$(SPIRALS),$(name) $(call params,$(name)))} spirals
 }
 
 # [[cell]] tables of a configuration as a list of dicts. Only the flat
@@ -65,8 +66,8 @@ foreach cell [cells $configuration] {
 }
 
 set family {}
-foreach name [spirals] {
-    lappend family $name [::thesp::params::read [file join $root tests cases $name.par]]
+foreach {name path} [spirals] {
+    lappend family $name [::thesp::params::read [file join $root $path]]
 }
 
 # ---------------------------------------------------------------------

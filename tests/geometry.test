@@ -22,13 +22,13 @@ proc lengths {n w s din} {
 #  Segment list
 # ---------------------------------------------------------------------
 
-# tank_1n0: pitch 32 um, inner end at x = 17, first segment to the
+# hand_1n0: pitch 32 um, inner end at x = 17, first segment to the
 # right track centre at 125, then each side grows by one pitch per turn
-test geometry-1.1 {tank_1n0 segments} -body {
+test geometry-1.1 {hand_1n0 segments} -body {
     lengths 2 30 2 110
 } -result {108 140 140 172 172 204 204 204}
 
-test geometry-1.2 {tank_1n0 total centre-line length} -body {
+test geometry-1.2 {hand_1n0 total centre-line length} -body {
     ::thesp::geometry::length 2 30 2 110
 } -result 1344.0
 
@@ -63,7 +63,7 @@ test geometry-2.3 {odd_1p75 case file draws the same axes} -body {
     list [dict get $extents dout_x] [dict get $extents dout_y] [::thesp::geometry::dout_mohan $n $w $s $din]
 } -result {219.0 241.0 230.0}
 
-test geometry-2.4 {tank_1n0 footprint} -body {
+test geometry-2.4 {hand_1n0 footprint} -body {
     set extents [::thesp::geometry::extents 2 30 2 110]
     list [dict get $extents dout_x] [dict get $extents dout_y]
 } -result {234.0 234.0}
@@ -73,7 +73,7 @@ test geometry-2.4 {tank_1n0 footprint} -body {
 # ---------------------------------------------------------------------
 
 # inner end at y = -15, landing below two tracks at y = -15 - 2 * 32
-test geometry-3.1 {tank_1n0 underpass length} -body {
+test geometry-3.1 {hand_1n0 underpass length} -body {
     ::thesp::geometry::underpass_length 2 30 2 110
 } -result 64.0
 

@@ -11,7 +11,7 @@ lappend auto_path [file join $root thesp]
 package require thesp
 
 set cases [file join $root tests cases]
-set tank [file join $cases tank_1n0.par]
+set tank [file join $cases hand_1n0.par]
 set odd [file join $cases leaf_spiral_odd.par]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] thesp-layout-[pid]]
@@ -180,19 +180,19 @@ test layout-1.2 {leaf cells carry no scale line} -body {
 
 set spiral [file join $scratch spiral]
 lassign [tile $tank $spiral] tile_status tile_output
-set gds [file join $spiral tank_1n0.gds]
+set gds [file join $spiral hand_1n0.gds]
 lassign [markers $gds] marker_status marker_output
 set layers [inspect $gds]
 
 test layout-2.1 {tiler and marker script succeed and write the three files} -body {
     list $tile_status $marker_status \
-        [lsort [lmap path [glob -nocomplain -directory $spiral tank_1n0.*] {file tail $path}]]
-} -result {0 0 {tank_1n0.gds tank_1n0.mag tank_1n0.markers}}
+        [lsort [lmap path [glob -nocomplain -directory $spiral hand_1n0.*] {file tail $path}]]
+} -result {0 0 {hand_1n0.gds hand_1n0.mag hand_1n0.markers}}
 
 # Every turn, corner and lead is an array of segment tiles: 2 turns
 # give 8 straight pieces, 9 corner squares and 2 leads
 test layout-2.2 {arrays of each leaf cell} -body {
-    set text [slurp [file join $spiral tank_1n0.mag]]
+    set text [slurp [file join $spiral hand_1n0.mag]]
     lmap cell {thesp_segment thesp_underpass thesp_via thesp_tie} {
         regexp -all -line "^use $cell " $text
     }
@@ -229,7 +229,7 @@ test layout-2.7 {LA and LB are TopMetal2 text on the leads outside IND} -body {
 } -result {{LA -47.000 -101.500} {LB 17.000 -101.500}}
 
 test layout-2.8 {LA and LB are Magic ports on metal7} -body {
-    set text [slurp [file join $spiral tank_1n0.mag]]
+    set text [slurp [file join $spiral hand_1n0.mag]]
     list [regexp {rlabel metal7 s \S+ \S+ \S+ \S+ 0 LA\nport 1 } $text] \
         [regexp {rlabel metal7 s \S+ \S+ \S+ \S+ 0 LB\nport 2 } $text]
 } -result {1 1}
@@ -277,9 +277,10 @@ proc area_of {boxes} {
 # Each spiral's GDS from make against the shapes Thesp computes: the
 # straight pieces, corner squares and both leads tile TopMetal2 without
 # overlap, the LB landing lies inside its lead
-set spirals [exec make -s --no-print-directory -C $root --eval {spirals: ; @echo $(SPIRALS)} spirals]
-foreach name $spirals {
-    set params [::thesp::params::read [file join $cases $name.par]]
+set spirals [exec make -s --no-print-directory -C $root \
+    --eval {spirals: ; @echo $(foreach name,$(SPIRALS),$(name) $(call params,$(name)))} spirals]
+foreach {name path} $spirals {
+    set params [::thesp::params::read [file join $root $path]]
     dict with params {
         set drawn [::thesp::geometry::shapes $n $w $s $din]
         set vias [::thesp::geometry::vias $w]
@@ -343,11 +344,11 @@ proc marked {name text} {
     global scratch gds
     set folder [file join $scratch $name]
     file mkdir $folder
-    set copy [file join $folder tank_1n0.gds]
+    set copy [file join $folder hand_1n0.gds]
     file copy -force $gds $copy
     # Latin-1 writes \xff as one byte, which is not UTF-8
     if {$text ne ""} {
-        set channel [open [file join $folder tank_1n0.markers] w]
+        set channel [open [file join $folder hand_1n0.markers] w]
         fconfigure $channel -encoding iso8859-1
         puts -nonewline $channel $text
         close $channel
@@ -356,11 +357,11 @@ proc marked {name text} {
 }
 
 foreach {case text message} {
-    missing    ""                                      {markers file .*tank_1n0.markers not found}
-    garbled    "box 27 2 0 0 1\n"                      {tank_1n0.markers:1: cannot read 'box 27 2 0 0 1'}
-    number     "text 27 25 LA x 0\n"                   {tank_1n0.markers:1: 'x' is not a number}
-    layer      "box 27 two 0 0 1 1\n"                  {tank_1n0.markers:1: 'two' is not a GDS layer}
-    flat       "box 27 2 0 0 0 1\n"                    {tank_1n0.markers:1: box has no area}
+    missing    ""                                      {markers file .*hand_1n0.markers not found}
+    garbled    "box 27 2 0 0 1\n"                      {hand_1n0.markers:1: cannot read 'box 27 2 0 0 1'}
+    number     "text 27 25 LA x 0\n"                   {hand_1n0.markers:1: 'x' is not a number}
+    layer      "box 27 two 0 0 1 1\n"                  {hand_1n0.markers:1: 'two' is not a GDS layer}
+    flat       "box 27 2 0 0 0 1\n"                    {hand_1n0.markers:1: box has no area}
     empty      "# nothing\n"                           {holds no markers}
     binary     "\xff\xfe\x00box\n"                      {is not text}
 } {

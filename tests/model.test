@@ -22,7 +22,7 @@ proc near {expected actual} {
 }
 customMatch near near
 
-set tank [::thesp::params::read [file join $root tests cases tank_1n0.par]]
+set tank [::thesp::params::read [file join $root tests cases hand_1n0.par]]
 set typical [::thesp::model::evaluate $tank]
 
 # ---------------------------------------------------------------------
@@ -32,7 +32,7 @@ set typical [::thesp::model::evaluate $tank]
 # dout 234, davg 172 um, fill 124/344 = 0.36047
 # 4 pi 1e-7 * 4 * 172e-6 * 1.27/2 * (ln(2.07/0.36047) + 0.18 * 0.36047
 #   + 0.13 * 0.36047^2) = 1.0045e-9
-test model-1.1 {Mohan square, tank_1n0} -body {
+test model-1.1 {Mohan square, hand_1n0} -body {
     ::thesp::model::inductance 2 30 2 110 square
 } -match within -result 1.0045e-9
 
@@ -190,7 +190,7 @@ test model-5.4 {shunt branch lowers Q} -body {
     expr {[::thesp::model::quality $typical 5e9 1] < 0.9 * [::thesp::model::quality $typical 5e9 0]}
 } -result 1
 
-test model-5.5 {tank_1n0 Q at 5 GHz, typical} -body {
+test model-5.5 {hand_1n0 Q at 5 GHz, typical} -body {
     dict get $typical q
 } -match within -result 17.0756
 

@@ -23,10 +23,10 @@ proc save {text} {
     return $path
 }
 
-# Parameter file from the tank_1n0 keys with some lines replaced
+# Parameter file from the hand_1n0 keys with some lines replaced
 # (value given), dropped (value -) or added
 proc sheet {changes {extra {}}} {
-    set base {name tank_1n0 shape square n 2 w 30u s 2u din 110u freq 5G}
+    set base {name hand_1n0 shape square n 2 w 30u s 2u din 110u freq 5G}
     set text ""
     foreach {key value} $base {
         if {[dict exists $changes $key]} {
@@ -43,18 +43,18 @@ proc sheet {changes {extra {}}} {
 #  Accepted
 # ---------------------------------------------------------------------
 
-test params-1.1 {tank_1n0} -body {
-    set params [::thesp::params::read [file join $root tests cases tank_1n0.par]]
+test params-1.1 {hand_1n0} -body {
+    set params [::thesp::params::read [file join $root tests cases hand_1n0.par]]
     dict remove $params file
-} -result {name tank_1n0 shape square n 2.0 w 30.0 s 2.0 din 110.0 freq 5000000000.0}
+} -result {name hand_1n0 shape square n 2.0 w 30.0 s 2.0 din 110.0 freq 5000000000.0}
 
 test params-1.2 {file path kept} -body {
-    set path [file join $root tests cases tank_1n0.par]
+    set path [file join $root tests cases hand_1n0.par]
     expr {[dict get [::thesp::params::read $path] file] eq $path}
 } -result 1
 
 test params-1.3 {tabs, comments and blank lines} -body {
-    set path [save "# spiral\nname\ttank_1n0   # tank\nshape square\n\nn 2\nw 30u\ns 2u\n  din 110u\r\nfreq 5G"]
+    set path [save "# spiral\nname\thand_1n0   # tank\nshape square\n\nn 2\nw 30u\ns 2u\n  din 110u\r\nfreq 5G"]
     dict get [::thesp::params::read $path] din
 } -result 110.0
 

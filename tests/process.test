@@ -109,14 +109,17 @@ test process-3.2 {document citations carry a section} -body {
 #  Substrate depth
 # ---------------------------------------------------------------------
 
-test process-4.1 {h_sub is the depth of lowest Q for tank_1n0} -body {
-    set params [::thesp::params::read [file join $root tests cases tank_1n0.par]]
-    set pairs {}
-    for {set depth 10} {$depth <= 300} {incr depth 10} {
-        lappend pairs $depth [dict get [::thesp::model::evaluate $params \
-            -h_sub $depth -rho_sub 0.5 -freq 5e9] q]
-    }
-    expr {[::thesp::model::least $pairs] == [::thesp::process::value h_sub]}
-} -result 1
+foreach {label path} [list 4.1 [file join $root tests cases hand_1n0.par] \
+                           4.2 [file join $root build thesp tank_1n0.par]] {
+    test process-$label "h_sub is the depth of lowest Q for [file tail $path]" -body {
+        set params [::thesp::params::read $path]
+        set pairs {}
+        for {set depth 10} {$depth <= 300} {incr depth 10} {
+            lappend pairs $depth [dict get [::thesp::model::evaluate $params \
+                -h_sub $depth -rho_sub 0.5 -freq 5e9] q]
+        }
+        expr {[::thesp::model::least $pairs] == [::thesp::process::value h_sub]}
+    } -result 1
+}
 
 cleanupTests

@@ -136,3 +136,30 @@ proc ::thesp::params::signable {params} {
     }
     return $params
 }
+
+# ---------------------------------------------------------------------
+#  Writer
+# ---------------------------------------------------------------------
+
+# Parameter file of a sized spiral, through a temporary file so that a
+# failure leaves none. note lines go into the header as comments.
+proc ::thesp::params::write {params path {note {}}} {
+    set rule "# [string repeat = 69]"
+    set lines [list $rule "#  [file tail $path] : spiral sized by thesp size" $rule]
+    foreach line $note {
+        lappend lines "# $line"
+    }
+    lappend lines ""
+    foreach {scale suffix} {1e9 G 1e6 meg 1e3 k 1.0 ""} {
+        if {[dict get $params freq] >= $scale} {
+            break
+        }
+    }
+    set hertz [format %.10g%s [expr {[dict get $params freq] / $scale}] $suffix]
+    dict with params {
+        lappend lines [format "%-7s %s" name $name] [format "%-7s %s" shape $shape] \
+            [format "%-7s %g" n $n] [format "%-7s %gu" w $w] [format "%-7s %gu" s $s] \
+            [format "%-7s %gu" din $din] [format "%-7s %s" freq $hertz]
+    }
+    ::thesp::spice::write_file $path "[join $lines \n]\n"
+}

@@ -77,12 +77,12 @@ namespace eval ::thesp::process {
     add  eps_si  11.9  {}  {}  1  "relative permittivity of silicon"
 
     # One effective depth serves Rsi and Csi alike. Of the depths from
-    # 10 to 300 um in 10 um steps, 30 um gives the 1 nH tank spiral
-    # (tank_1n0) its lowest Q at 5 GHz and 50 ohm*cm, so the model errs
-    # on the low side of Q. The depth is a choice of the model and has
-    # no corner range.
+    # 10 to 300 um in 10 um steps, 30 um gives the 1 nH spirals (the
+    # sized tank_1n0 and hand_1n0) their lowest Q at 5 GHz and
+    # 50 ohm*cm, so the model errs on the low side of Q. The depth is a
+    # choice of the model and has no corner range.
     add  h_sub   30.0  {}  {}  um  "effective substrate depth of the model" \
-        "depth of lowest Q for tank_1n0 at 5 GHz and 50 ohm*cm, 10 to 300 um in 10 um steps"
+        "depth of lowest Q for the 1 nH spirals at 5 GHz and 50 ohm*cm, 10 to 300 um in 10 um steps"
 }
 
 # ---------------------------------------------------------------------

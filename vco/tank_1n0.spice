@@ -6,5 +6,5 @@
 * nr_r as the count of TopMetal2 pieces. VSS is the substrate.
 
 .subckt tank_1n0 LA LB VSS
-X1 LA LB VSS inductor2 w=30u s=2u d=110u nr_r=2
+X1 LA LB VSS inductor2 w=30u s=2u d=108.5u nr_r=2
 .ends tank_1n0

@@ -12,14 +12,16 @@ The commands below build everything and run the project's tests from the reposit
 | `make test` | runs the tcltest suites in tests/ (after `make`) |
 | `make signoff` | runs `signoff run signoff/vco.toml` on what `make` built |
 
-The Thesp command itself takes a parameter file.
+The Thesp command sizes a spiral and then works from its parameter file.
 
 | Command | Writes |
 |---|---|
+| `bin/thesp size [-L 1n] [-f 5G] [-footprint 250u] [-shape square] [-objective q\|area] [-q Q] [-name NAME] [-o DIR]` | a table of the best spirals for the target, and with -o, DIR/NAME.par of the winner; without flags it sizes the 5 GHz tank (1 nH, 250 um) |
 | `bin/thesp pi FILE [-o DIR]` | DIR/NAME_pi.lib, the inductor2 pi subcircuit, and DIR/NAME_extracted.spice, the spiral cell's own extraction (default DIR build/thesp) |
 | `bin/thesp layout FILE [-o DIR]` | DIR/NAME.mag and DIR/NAME.gds, tiled in Magic with the kit's inductor markers (default DIR build/layout) |
+| `bin/thesp sweep FILE [-o DIR]` | DIR/NAME_q.dat, Q against frequency from 0.1 to 25 GHz (default DIR build/thesp) |
 
-A parameter file holds one `key value` pair per line, with values in SPICE notation. The keys are name, shape, n (turns, in quarter turns), w, s, din and freq, and each is required once. tests/cases/tank_1n0.par is the 1 nH tank spiral of the VCO. Both commands refuse a spiral that the kit's decks cannot sign off (a part turn, or an IND region over 400 um on a side), and doc/spiral.md gives the cell, its leaf cells and these edges.
+A parameter file holds one `key value` pair per line, with values in SPICE notation. The keys are name, shape, n (turns, in quarter turns), w, s, din and freq, and each is required once. `make` sizes the VCO's tank spiral with `thesp size` into build/thesp/tank_1n0.par, plots its Q against frequency into build/thesp/tank_1n0_q.png, and builds its model and layout from that file. tests/cases/hand_1n0.par is the spiral that was sized by hand before, kept as a test case. `benches/sizer_benchmark.tcl` times the default search against ngspice AC of the same subcircuit (doc/spiral.md section 6.2). `thesp pi` and `thesp layout` refuse a spiral that the kit's decks cannot sign off (a part turn, or an IND region over 400 um on a side), and doc/spiral.md gives the cell, its leaf cells and these edges.
 
 ## 2 Tools
 
@@ -31,6 +33,7 @@ The project needs the tools below. .ci/run installs the Debian packages of those
 | Magic 8.3 | leaf cells and the spiral tiler |
 | KLayout 0.30 and its Python module ($PYTHON_EXE) | kit markers on the GDS, the kit's DRC and LVS decks |
 | ngspice 45 | pi model tests and the benches |
+| gnuplot (Debian gnuplot-nox) | the Q-against-frequency plot of the tank spiral |
 | IHP SG13G2 open PDK under $PDK_ROOT | technology, device models and rule decks |
 | signoff | sign-off of the VCO specification |
 

@@ -25,7 +25,7 @@ Corners are tiled from segment tiles, because the square corner is the shape tha
 
 ## 3 Edges of sign-off
 
-Not every spiral on the drawing grid (n in quarter turns from 1.5 to 8, w and s on 0.5 um) can be signed off. `::thesp::params::signable` holds the rules below. `thesp pi` and `thesp layout` refuse a spiral that breaks one before anything is written, and the sizer, not built yet, is to keep only spirals that pass.
+Not every spiral on the drawing grid (n in quarter turns from 1.5 to 8, w and s on 0.5 um) can be signed off. `::thesp::params::signable` holds the rules below. `thesp pi` and `thesp layout` refuse a spiral that breaks one before anything is written, and the sizer keeps only spirals that pass (section 6).
 
 | Rule | Reason | Test just past it |
 |---|---|---|
@@ -53,11 +53,11 @@ At 2 um the fringe holds most of the capacitance. The model still reads 10 to 25
 
 ## 5 Family
 
-The spirals below are built by `make` beside the tank spiral and listed as cells in signoff/vco.toml, each with its parameter file and schematic in tests/cases/ and its extracted netlist from `thesp pi`. Together they reach the narrowest and widest track, the least and the widest spacing, the fewest and most whole turns, an odd track width and the largest IND region. L, Q and the resonance are from `thesp pi` at 5 GHz, Q at 50 ohm-cm and at 37.5 ohm-cm, the resistivity of lowest Q.
+The spirals below are built by `make` beside the tank spiral and listed as cells in signoff/vco.toml, each with its parameter file and schematic in tests/cases/ and its extracted netlist from `thesp pi`. The tank spiral itself is sized by `thesp size` (section 6), and its schematic is vco/tank_1n0.spice. Together they reach the narrowest and widest track, the least and the widest spacing, the fewest and most whole turns, an odd track width and the largest IND region. L, Q and the resonance are from `thesp pi` at 5 GHz, Q at 50 ohm-cm and at 37.5 ohm-cm, the resistivity of lowest Q.
 
 | Cell | n | w (um) | s (um) | din (um) | L (nH) | Q, 50 ohm-cm | Q, 37.5 ohm-cm | 1/(2 pi sqrt(LC)) (GHz) | IND (um) |
 |---|---|---|---|---|---|---|---|---|---|
-| tank_1n0 | 2 | 30 | 2 | 110 | 1.004 | 17.08 | 16.15 | 15.8 | 244 x 276 |
+| tank_1n0 | 2 | 30 | 2 | 108.5 | 0.991 | 17.12 | 16.21 | 16.0 | 242.5 x 274.5 |
 | ind_w2_n2 | 2 | 2 | 2 | 60 | 0.662 | 2.12 | 2.11 | 58.1 | 82 x 86 |
 | ind_w2_n3 | 3 | 2 | 2 | 60 | 1.358 | 2.94 | 2.93 | 38.0 | 90 x 94 |
 | ind_w2_n8 | 8 | 2 | 2 | 60 | 8.736 | 4.78 | 4.58 | 11.3 | 130 x 134 |
@@ -68,11 +68,11 @@ The spirals below are built by `make` beside the tank spiral and listed as cells
 
 ind_w30_d234 is sized for 3 GHz, since its resonance lies below twice 5 GHz. Every other cell resonates above 10 GHz.
 
-In the full `signoff run signoff/vco.toml` of this release every family cell passed drc, lvs (through the kit's KLayout deck, for its inductor2) and pex. The capacitance that pex found in each extracted netlist is given below beside Magic's figure for the same layout, read from the run's flat.spice of each cell.
+In the full `signoff run signoff/vco.toml` of this release (tank_1n0 as sized, din 108.5 um) every family cell passed drc, lvs (through the kit's KLayout deck, for its inductor2) and pex. The capacitance that pex found in each extracted netlist is given below beside Magic's figure for the same layout, read from the run's flat.spice of each cell.
 
 | Cell | Thesp netlist (fF) | Magic (fF) | Ratio |
 |---|---|---|---|
-| tank_1n0 | 375.3 | 150.9 | 2.49 |
+| tank_1n0 | 372.0 | 149.8 | 2.48 |
 | ind_w2_n2 | 47.4 | 4.2 | 11.4 |
 | ind_w2_n3 | 54.0 | 6.4 | 8.4 |
 | ind_w2_n8 | 93.5 | 19.8 | 4.7 |
@@ -82,3 +82,60 @@ In the full `signoff run signoff/vco.toml` of this release every family cell pas
 | ind_w4_s12 | 65.6 | 10.2 | 6.5 |
 
 The netlist figure is the sum of Cox/2, Csi and their twins at both ports, as pex adds them. One signoff configuration includes one pi model for inductor2, the tank spiral's, so the family cells are judged on layout and netlists and are simulated by no bench.
+
+## 6 Sizing
+
+`thesp size` searches every drawable spiral for a target inductance, frequency and footprint and returns the one of highest Q at the design frequency. The grid is that of the leaf cells: w from 2 to 30 um in 1 um steps, s from 2 um to 3w in 0.5 um steps, and n in quarter turns from 1.5 to 8, of which only whole turns pass the edges of section 3. For each n, w and s, din is solved for the target by secant steps kept inside a bracket and rounded to the 0.5 um grid. Every grid din whose L lies within 1 % of the target is then evaluated, because Q is not highest where L meets the target exactly. A spiral is kept when its larger drawn outer axis fits the footprint, its IND region fits the 400 um of GFil.i and 1/(2 pi sqrt(L C)) is at least twice the design frequency. Ties in Q (within 1e-9) go to the smaller drawn area and then to fewer turns. The second objective (`-objective area -q Q`) returns the smallest area whose Q at the typical process reaches Q.
+
+The search runs in closed form. The drawn length, outline, underpass and IND region of a whole-turn spiral are sums over the segment list, written out once in ::thesp::sizer::shape and held equal to the segment list in sizer-1.1, and the elements and Q equal those of ::thesp::model::evaluate to 1e-12 (sizer-1.3).
+
+### 6.1 Tank spiral
+
+`make` runs `thesp size -L 1n -f 5G -footprint 250u -name tank_1n0` and builds the tank spiral from the file it writes. The five best spirals of that search are listed below at the typical process (50 ohm-cm), with the LC resonance 1/(2 pi sqrt(L C)), C = C0 + Cox/2, beside the first zero of Im(Y11).
+
+| n | w (um) | s (um) | din (um) | dout (um) | L (nH) | R (ohm) | Q | LC resonance (GHz) | Im(Y11) zero (GHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 | 30 | 2 | 108.5 | 232.5 | 0.9914 | 1.340 | 17.12 | 16.02 | 21.04 |
+| 2 | 30 | 2 | 109 | 233 | 0.9958 | 1.344 | 17.10 | 15.96 | 20.97 |
+| 2 | 30 | 2 | 109.5 | 233.5 | 1.0001 | 1.348 | 17.09 | 15.90 | 20.89 |
+| 2 | 30 | 2 | 110 | 234 | 1.0045 | 1.351 | 17.08 | 15.85 | 20.82 |
+| 2 | 30 | 2.5 | 108.5 | 233.5 | 0.9918 | 1.345 | 17.06 | 15.99 | 21.01 |
+
+The winner sits at the widest track of the grid and at the low end of the 1 % window, 0.86 % below 1 nH. Q falls by 0.2 % across the window, so the VCO's tuning plan must take L as 0.991 nH and not as the target. At 37.5 ohm-cm, the resistivity of lowest Q, the winner has Q 16.21, and its extracted netlist carries the shunt branch at that resistivity. The Q of the earlier hand-sized spiral (din 110 um, now the test case hand_1n0) is 17.08.
+
+`make` also writes build/thesp/tank_1n0_q.png, the tank spiral's Q against frequency from 0.1 to 25 GHz (`thesp sweep`, plotted by gnuplot). It shows Q with R taken at each frequency at the three resistivities, and the pi subcircuit as written, whose R holds at 5 GHz only. The peak lies near 5.6 GHz at 50 ohm-cm.
+
+### 6.2 Search cost
+
+The figures below are from one run of benches/sizer_benchmark.tcl on one core of the build machine. The ngspice time is the mean of five batch runs of a one-point AC analysis of the winner's written subcircuit, against 2000 calls of the closed form.
+
+| Figure | Value |
+|---|---|
+| combinations of n, w and s | 18 879 |
+| L evaluations | 40 177 |
+| network evaluations | 7 520 |
+| search time | 1.46 s |
+| closed form per spiral | 63 us |
+| ngspice per spiral, wall time | 9.6 ms |
+| ngspice per spiral, analysis time reported by ngspice | 0.21 ms |
+| ratio, wall time | 151 |
+| ratio, analysis time | 3.3 |
+| Q at 5 GHz, closed form and ngspice | 17.118 and 17.118 |
+
+Most of ngspice's time per spiral is start-up, so the search would take about 73 s with one ngspice run per network evaluation. sizer-4.9 bounds the count at 100 000. The plan expected about a million evaluations, and the bracket test that skips a combination before any secant step is what keeps the count lower. Other runs of the same search took 0.9 to 1.3 s.
+
+### 6.3 Checks of the model
+
+The closed form and the written subcircuit agree in ngspice AC on the sized spiral within 0.5 % on Q at 1, 5 and 10 GHz (sizer-8.1 to 8.3) and within 0.2 % on the first zero of Im(Y11), read by linear interpolation of a 601-point sweep (sizer-8.4). The bisection of that zero is also held to 1/(2 pi sqrt(L C0)) on a plain LC (sizer-9.1).
+
+The Mohan inductance is compared with a Greenhouse partial-inductance sum over the same segment list ("Design of planar rectangular microelectronic inductors", H. M. Greenhouse), with self terms of bars w wide and t thick and the exact mutual of parallel filaments at the tracks' geometric mean distance. The five spirals of tests/greenhouse.test give the figures below.
+
+| n | w (um) | s (um) | din (um) | Mohan (nH) | Greenhouse (nH) | Difference |
+|---|---|---|---|---|---|---|
+| 2 | 30 | 2 | 110 | 1.0045 | 0.9518 | -5.3 % |
+| 2 | 2 | 2 | 60 | 0.6621 | 0.5672 | -14.3 % |
+| 3 | 7 | 2 | 60 | 1.2304 | 1.1416 | -7.2 % |
+| 8 | 2 | 2 | 60 | 8.7357 | 8.2248 | -5.9 % |
+| 3 | 30 | 2 | 40 | 1.2244 | 1.1652 | -4.8 % |
+
+The 2 um, two-turn spiral misses the 10 % bound and stands as a listed miss. Greenhouse's self term counts the 3 um thickness of TopMetal2, which the current-sheet expression leaves out, and on 2 um tracks that thickness is larger than the width. With t set to zero the same sums fall within 3 % of Mohan on all five (greenhouse-5.6). Which of the two is nearer the silicon is open until a measured or field-solved spiral is at hand.
