@@ -103,7 +103,7 @@ The search runs in closed form. The drawn length, outline, underpass and IND reg
 
 The winner sits at the widest track of the grid and at the low end of the 1 % window, 0.86 % below 1 nH. Q falls by 0.2 % across the window, so the VCO's tuning plan must take L as 0.991 nH and not as the target. At 37.5 ohm-cm, the resistivity of lowest Q, the winner has Q 16.21, and its extracted netlist carries the shunt branch at that resistivity. The Q of the earlier hand-sized spiral (din 110 um, now the test case hand_1n0) is 17.08.
 
-`make` also writes build/thesp/tank_1n0_q.png, the tank spiral's Q against frequency from 0.1 to 25 GHz (`thesp sweep`, plotted by gnuplot). It shows Q with R taken at each frequency at the three resistivities, and the pi subcircuit as written, whose R holds at 5 GHz only. The peak lies near 5.6 GHz at 50 ohm-cm.
+`make` also writes build/thesp/tank_1n0_q.png, the tank spiral's Q against frequency from 0.1 to 25 GHz (`thesp sweep`, plotted by gnuplot). It shows Q with R taken at each frequency at the three resistivities, and the pi subcircuit as written, whose R holds at 5 GHz only. At 50 ohm-cm the peak is Q 17.26 at 5.7 GHz (0.1 GHz steps).
 
 ### 6.2 Search cost
 
