@@ -75,19 +75,42 @@ proc ::thesp::model::conductor {rsh thickness length width omega} {
     return [expr {$rho * $length / ($width * $delta * (1.0 - exp(-$thickness / $delta)))}]
 }
 
+# ---------------------------------------------------------------------
+#  Drawn quantities
+# ---------------------------------------------------------------------
+
+# Lengths and counts of the drawn spiral that the elements take, in um,
+# from the segment list. The sizer passes the same dict in closed form.
+proc ::thesp::model::drawn {n w s din} {
+    return [dict create \
+        length    [::thesp::geometry::length $n $w $s $din] \
+        outline   [::thesp::geometry::outline $n $w $s $din] \
+        underpass [::thesp::geometry::underpass_length $n $w $s $din] \
+        crossings [::thesp::geometry::crossings $n $w $s $din] \
+        vias      [::thesp::geometry::vias $w]]
+}
+
+proc ::thesp::model::ensure {drawn n w s din} {
+    if {$drawn eq ""} {
+        return [drawn $n $w $s $din]
+    }
+    return $drawn
+}
+
 # Turns, underpass and via parts of R
-proc ::thesp::model::resistance_parts {n w s din freq rsh_tm2 rsh_tm1 {rtv2 ""}} {
+proc ::thesp::model::resistance_parts {n w s din freq rsh_tm2 rsh_tm1 {rtv2 ""} {drawn ""}} {
     variable pi
     if {$rtv2 eq ""} {
         set rtv2 [::thesp::process::value rtv2]
     }
+    set drawn [ensure $drawn $n $w $s $din]
     set omega [expr {2.0 * $pi * $freq}]
     set width [expr {$w * 1e-6}]
     set turns [conductor $rsh_tm2 [expr {[::thesp::process::value t_tm2] * 1e-6}] \
-        [expr {[::thesp::geometry::length $n $w $s $din] * 1e-6}] $width $omega]
+        [expr {[dict get $drawn length] * 1e-6}] $width $omega]
     set underpass [conductor $rsh_tm1 [expr {[::thesp::process::value t_tm1] * 1e-6}] \
-        [expr {[::thesp::geometry::underpass_length $n $w $s $din] * 1e-6}] $width $omega]
-    set count [::thesp::geometry::vias $w]
+        [expr {[dict get $drawn underpass] * 1e-6}] $width $omega]
+    set count [dict get $drawn vias]
     if {$count < 1} {
         error "thesp: w = $w um is too narrow for a TopVia2 landing"
     }
@@ -102,28 +125,29 @@ proc ::thesp::model::resistance {n w s din freq rsh_tm2 rsh_tm1} {
 
 # R at temperature T (C). The vias have no TC1 of their own in the
 # process specification, so they take TopMetal1's.
-proc ::thesp::model::resistance_at {n w s din freq rsh_tm2 rsh_tm1 temperature} {
+proc ::thesp::model::resistance_at {n w s din freq rsh_tm2 rsh_tm1 temperature {drawn ""}} {
     set rise [expr {$temperature - 27.0}]
     set tm2 [expr {1.0 + [::thesp::process::value tc1_tm2] * $rise}]
     set tm1 [expr {1.0 + [::thesp::process::value tc1_tm1] * $rise}]
     set rtv2 [expr {[::thesp::process::value rtv2] * $tm1}]
     return [dict get [resistance_parts $n $w $s $din $freq \
-        [expr {$rsh_tm2 * $tm2}] [expr {$rsh_tm1 * $tm1}] $rtv2] total]
+        [expr {$rsh_tm2 * $tm2}] [expr {$rsh_tm1 * $tm1}] $rtv2 $drawn] total]
 }
 
 # Effective tc1 of the whole R, a line through R(27 C) fitted by least
 # squares over the sign-off span. The skin effect makes R grow more
 # slowly than the metal's own resistivity, so tc1 lies below TC1.
 # ngspice applies tc1 about tnom, which must stay at its default 27 C.
-proc ::thesp::model::tc1 {n w s din freq rsh_tm2 rsh_tm1} {
+proc ::thesp::model::tc1 {n w s din freq rsh_tm2 rsh_tm1 {drawn ""}} {
     variable coldest
     variable hottest
-    set reference [resistance_at $n $w $s $din $freq $rsh_tm2 $rsh_tm1 27.0]
+    set drawn [ensure $drawn $n $w $s $din]
+    set reference [resistance_at $n $w $s $din $freq $rsh_tm2 $rsh_tm1 27.0 $drawn]
     set moment 0.0
     set spread 0.0
     for {set temperature $coldest} {$temperature <= $hottest} {set temperature [expr {$temperature + 1.0}]} {
         set rise [expr {$temperature - 27.0}]
-        set ratio [expr {[resistance_at $n $w $s $din $freq $rsh_tm2 $rsh_tm1 $temperature] / $reference - 1.0}]
+        set ratio [expr {[resistance_at $n $w $s $din $freq $rsh_tm2 $rsh_tm1 $temperature $drawn] / $reference - 1.0}]
         set moment [expr {$moment + $rise * $ratio}]
         set spread [expr {$spread + $rise * $rise}]
     }
@@ -147,35 +171,36 @@ proc ::thesp::model::fringe_width {} {
     return [expr {1.40 * pow($thickness / $height, 0.222) * $height}]
 }
 
-proc ::thesp::model::coupling_area {n w s din} {
-    set tracks [expr {[::thesp::geometry::length $n $w $s $din] * $w}]
-    set fringe [expr {[fringe_width] * [::thesp::geometry::outline $n $w $s $din]}]
+proc ::thesp::model::coupling_area {n w s din {drawn ""}} {
+    set drawn [ensure $drawn $n $w $s $din]
+    set tracks [expr {[dict get $drawn length] * $w}]
+    set fringe [expr {[fringe_width] * [dict get $drawn outline]}]
     return [expr {($tracks + $fringe) * 1e-12}]
 }
 
 # Cox of the turns, total
-proc ::thesp::model::oxide {n w s din} {
+proc ::thesp::model::oxide {n w s din {drawn ""}} {
     variable eps0
     set height [expr {[::thesp::process::value h_tm2] * 1e-6}]
-    return [expr {$eps0 * [::thesp::process::value eps_ox] * [coupling_area $n $w $s $din] / $height}]
+    return [expr {$eps0 * [::thesp::process::value eps_ox] * [coupling_area $n $w $s $din $drawn] / $height}]
 }
 
 # C0 of the underpass crossings
-proc ::thesp::model::feedthrough {n w s din} {
+proc ::thesp::model::feedthrough {n w s din {drawn ""}} {
     variable eps0
-    set crossings [::thesp::geometry::crossings $n $w $s $din]
+    set crossings [dict get [ensure $drawn $n $w $s $din] crossings]
     set area [expr {$crossings * $w * $w * 1e-12}]
     set gap [expr {[::thesp::process::value t_iltm2] * 1e-6}]
     return [expr {$eps0 * [::thesp::process::value eps_ox] * $area / $gap}]
 }
 
 # Rsi and Csi of one port
-proc ::thesp::model::substrate {n w s din rho_sub {h_sub ""}} {
+proc ::thesp::model::substrate {n w s din rho_sub {h_sub ""} {drawn ""}} {
     variable eps0
     if {$h_sub eq ""} {
         set h_sub [::thesp::process::value h_sub]
     }
-    set area [coupling_area $n $w $s $din]
+    set area [coupling_area $n $w $s $din $drawn]
     set depth [expr {$h_sub * 1e-6}]
     return [dict create \
         rsi [expr {2.0 * $rho_sub * $depth / $area}] \
@@ -270,26 +295,33 @@ proc ::thesp::model::evaluate {params args} {
     set rsh_tm2 [dict get $options -rsh_tm2]
     set rsh_tm1 [dict get $options -rsh_tm1]
 
-    set parts [resistance_parts $n $w $s $din $freq $rsh_tm2 $rsh_tm1]
+    set drawn [drawn $n $w $s $din]
     set result [dict create \
         freq      $freq \
         rsh_tm2   $rsh_tm2 \
         rsh_tm1   $rsh_tm1 \
         rho_sub   [dict get $options -rho_sub] \
         h_sub     [dict get $options -h_sub] \
-        length    [::thesp::geometry::length $n $w $s $din] \
-        crossings [::thesp::geometry::crossings $n $w $s $din] \
-        vias      [::thesp::geometry::vias $w] \
-        l         [inductance $n $w $s $din [dict get $params shape]] \
-        r         [dict get $parts total] \
-        r_turns   [dict get $parts turns] \
+        length    [dict get $drawn length] \
+        crossings [dict get $drawn crossings] \
+        vias      [dict get $drawn vias] \
+        tc1       [tc1 $n $w $s $din $freq $rsh_tm2 $rsh_tm1 $drawn]]
+    return [dict merge $result [network $n $w $s $din [dict get $params shape] $drawn $freq \
+        $rsh_tm2 $rsh_tm1 [dict get $options -rho_sub] [dict get $options -h_sub]]]
+}
+
+# Elements, Q at freq and the LC resonance of one drawn spiral
+proc ::thesp::model::network {n w s din shape drawn freq rsh_tm2 rsh_tm1 rho_sub h_sub} {
+    set parts [resistance_parts $n $w $s $din $freq $rsh_tm2 $rsh_tm1 "" $drawn]
+    set result [dict create \
+        l           [inductance $n $w $s $din $shape] \
+        r           [dict get $parts total] \
+        r_turns     [dict get $parts turns] \
         r_underpass [dict get $parts underpass] \
-        r_vias    [dict get $parts vias] \
-        tc1       [tc1 $n $w $s $din $freq $rsh_tm2 $rsh_tm1] \
-        cox       [oxide $n $w $s $din] \
-        c0        [feedthrough $n $w $s $din]]
-    set result [dict merge $result [substrate $n $w $s $din \
-        [dict get $options -rho_sub] [dict get $options -h_sub]]]
+        r_vias      [dict get $parts vias] \
+        cox         [oxide $n $w $s $din $drawn] \
+        c0          [feedthrough $n $w $s $din $drawn]]
+    set result [dict merge $result [substrate $n $w $s $din $rho_sub $h_sub $drawn]]
     dict set result q [quality $result $freq]
     dict set result c [expr {[dict get $result c0] + [dict get $result cox] / 2.0}]
     dict set result resonance [resonance [dict get $result l] [dict get $result c0] [dict get $result cox]]

@@ -85,42 +85,17 @@ proc ::thesp::sizer::shape {n w s din} {
 # Elements and figures at the typical process, as the pi subcircuit
 # holds them at freq. area is the drawn outer square.
 proc ::thesp::sizer::figures {n w s din freq {rho_sub ""}} {
-    set process [::thesp::process::value rsh_tm2]
     if {$rho_sub eq ""} {
         set rho_sub [::thesp::process::value rho_sub]
     }
     set drawn [shape $n $w $s $din]
-    set omega [expr {2.0 * $::thesp::model::pi * $freq}]
-    set eps0 $::thesp::model::eps0
-
-    # series branch
-    set l [::thesp::model::inductance $n $w $s $din]
-    set r [expr {[::thesp::model::conductor $process \
-                     [expr {[::thesp::process::value t_tm2] * 1e-6}] \
-                     [expr {[dict get $drawn length] * 1e-6}] [expr {$w * 1e-6}] $omega]
-                 + [::thesp::model::conductor [::thesp::process::value rsh_tm1] \
-                     [expr {[::thesp::process::value t_tm1] * 1e-6}] \
-                     [expr {[dict get $drawn underpass] * 1e-6}] [expr {$w * 1e-6}] $omega]
-                 + 2.0 * [::thesp::process::value rtv2] / [dict get $drawn vias]}]
-    set c0 [expr {$eps0 * [::thesp::process::value eps_ox] * [dict get $drawn crossings] * $w * $w * 1e-12
-                  / ([::thesp::process::value t_iltm2] * 1e-6)}]
-
-    # shunt branches
-    set area [expr {([dict get $drawn length] * $w
-                     + [::thesp::model::fringe_width] * [dict get $drawn outline]) * 1e-12}]
-    set cox [expr {$eps0 * [::thesp::process::value eps_ox] * $area / ([::thesp::process::value h_tm2] * 1e-6)}]
-    set depth [expr {[::thesp::process::value h_sub] * 1e-6}]
-    set elements [dict create l $l r $r c0 $c0 cox $cox \
-        rsi [expr {2.0 * $rho_sub * $depth / $area}] \
-        csi [expr {$eps0 * [::thesp::process::value eps_si] * $area / (2.0 * $depth)}]]
-
     set dout [dict get $drawn dout]
-    return [dict merge $elements [dict create n $n w $w s $s din $din freq $freq rho_sub $rho_sub dout $dout \
-        area [expr {$dout * $dout}] \
-        ind_x [dict get $drawn ind_x] ind_y [dict get $drawn ind_y] \
-        c [expr {$c0 + $cox / 2.0}] \
-        q [::thesp::model::quality $elements $freq] \
-        resonance [::thesp::model::resonance $l $c0 $cox]]]
+    set result [::thesp::model::network $n $w $s $din square $drawn $freq \
+        [::thesp::process::value rsh_tm2] [::thesp::process::value rsh_tm1] \
+        $rho_sub [::thesp::process::value h_sub]]
+    return [dict merge $result [dict create n $n w $w s $s din $din freq $freq rho_sub $rho_sub \
+        dout $dout area [expr {$dout * $dout}] \
+        ind_x [dict get $drawn ind_x] ind_y [dict get $drawn ind_y]]]
 }
 
 # ---------------------------------------------------------------------
