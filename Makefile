@@ -18,12 +18,13 @@ THESP   := bin/thesp
 PI      := $(foreach name,$(SPIRALS),$(BUILD)/thesp/$(name)_pi.lib $(BUILD)/thesp/$(name)_extracted.spice)
 GDS     := $(foreach name,$(SPIRALS),$(BUILD)/layout/$(name).gds)
 PLOTS   := $(foreach name,$(SIZED),$(BUILD)/thesp/$(name)_q.png)
+REPORTS := doc/paper_check.rst
 SOURCES := $(wildcard thesp/*.tcl) $(THESP)
 LEAVES  := $(wildcard layout/leaf/*.mag) layout/markers.py
 
 .PHONY: all test signoff clean
 
-all: $(PI) $(GDS) $(PLOTS)
+all: $(PI) $(GDS) $(PLOTS) $(REPORTS)
 
 .SECONDEXPANSION:
 
@@ -53,6 +54,13 @@ $(BUILD)/thesp/%_pi.lib $(BUILD)/thesp/%_extracted.spice &: $$(call params,$$*) 
 
 $(BUILD)/layout/%.gds: $$(call params,$$*) $(SOURCES) $(LEAVES)
 	$(THESP) layout $< -o $(BUILD)/layout
+
+# ---------------------------------------------------------------------
+#  Paper check
+# ---------------------------------------------------------------------
+
+doc/paper_check.rst: tests/fixtures/paper_tables.txt $(SOURCES)
+	$(THESP) paper $< -o $(BUILD)/paper -report $@
 
 # ---------------------------------------------------------------------
 #  Tests and sign-off

@@ -241,16 +241,18 @@ proc ::thesp::model::resonance {l c0 cox} {
     return [expr {1.0 / (2.0 * $pi * sqrt($l * ($c0 + $cox / 2.0)))}]
 }
 
-# First zero of Im(Y11), where the network stops being inductive. Steps
-# of 1 % from 1 MHz bracket it, so two zeros closer than that would be
-# taken as none; bisection then closes the bracket to 1e-10.
-proc ::thesp::model::self_resonance {elements {shunt 1}} {
+# First zero of the imaginary part of an admittance, where the network
+# stops being inductive. The admittance is a command prefix called with
+# the frequency that returns {re im}. Steps of 1 % from 1 MHz bracket
+# the zero, so two zeros closer than that would be taken as none;
+# bisection then closes the bracket to 1e-10.
+proc ::thesp::model::first_zero {admittance} {
     set low 1e6
-    if {[lindex [y11 $elements $low $shunt] 1] >= 0} {
+    if {[lindex [{*}$admittance $low] 1] >= 0} {
         error "thesp: Im(Y11) is not inductive at 1 MHz"
     }
     set high $low
-    while {[lindex [y11 $elements $high $shunt] 1] < 0} {
+    while {[lindex [{*}$admittance $high] 1] < 0} {
         set low $high
         set high [expr {$high * 1.01}]
         if {$high > 1e13} {
@@ -259,13 +261,19 @@ proc ::thesp::model::self_resonance {elements {shunt 1}} {
     }
     while {$high - $low > 1e-10 * $high} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[lindex [y11 $elements $middle $shunt] 1] < 0} {
+        if {[lindex [{*}$admittance $middle] 1] < 0} {
             set low $middle
         } else {
             set high $middle
         }
     }
     return [expr {($low + $high) / 2.0}]
+}
+
+proc ::thesp::model::self_resonance {elements {shunt 1}} {
+    return [first_zero [list apply {{elements shunt freq} {
+        ::thesp::model::y11 $elements $freq $shunt
+    }} $elements $shunt]]
 }
 
 # ---------------------------------------------------------------------

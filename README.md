@@ -20,8 +20,9 @@ The Thesp command sizes a spiral and then works from its parameter file.
 | `bin/thesp pi FILE [-o DIR]` | DIR/NAME_pi.lib, the inductor2 pi subcircuit, and DIR/NAME_extracted.spice, the spiral cell's own extraction (default DIR build/thesp) |
 | `bin/thesp layout FILE [-o DIR]` | DIR/NAME.mag and DIR/NAME.gds, tiled in Magic with the kit's inductor markers (default DIR build/layout) |
 | `bin/thesp sweep FILE [-o DIR]` | DIR/NAME_q.dat, Q against frequency from 0.1 to 25 GHz (default DIR build/thesp) |
+| `bin/thesp paper TABLE [-o DIR] [-report FILE]` | one ngspice AC deck per structure and reading of the inductor paper's pi network under DIR, and the report of the paper check (default DIR build/paper) |
 
-A parameter file holds one `key value` pair per line, with values in SPICE notation. The keys are name, shape, n (turns, in quarter turns), w, s, din and freq, and each is required once. `make` sizes the VCO's tank spiral with `thesp size` into build/thesp/tank_1n0.par, plots its Q against frequency into build/thesp/tank_1n0_q.png, and builds its model and layout from that file. tests/cases/hand_1n0.par is the spiral that was sized by hand before, kept as a test case. `benches/sizer_benchmark.tcl` times the default search against ngspice AC of the same subcircuit (doc/spiral.md section 6.2). `thesp pi` and `thesp layout` refuse a spiral that the kit's decks cannot sign off (a part turn, or an IND region over 400 um on a side), and doc/spiral.md gives the cell, its leaf cells and these edges.
+A parameter file holds one `key value` pair per line, with values in SPICE notation. The keys are name, shape, n (turns, in quarter turns), w, s, din and freq, and each is required once. `make` sizes the VCO's tank spiral with `thesp size` into build/thesp/tank_1n0.par, plots its Q against frequency into build/thesp/tank_1n0_q.png, and builds its model and layout from that file. tests/cases/hand_1n0.par is the spiral that was sized by hand before, kept as a test case. `benches/sizer_benchmark.tcl` times the default search against ngspice AC of the same subcircuit (doc/spiral.md section 6.2). `make` also writes doc/paper_check.rst, the paper check, with `thesp paper` from tests/fixtures/paper_tables.txt. That fixture holds the fitted elements of tables 1 and 2 of "Fabrication and characterisation of inductors on silicon" and is written by `tools/paper_tables.tcl REFERENCE OUTPUT` from the reference copy of the paper, which CI does not read. `thesp pi` and `thesp layout` refuse a spiral that the kit's decks cannot sign off (a part turn, or an IND region over 400 um on a side), and doc/spiral.md gives the cell, its leaf cells and these edges.
 
 ## 2 Tools
 

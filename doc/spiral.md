@@ -139,3 +139,5 @@ The Mohan inductance is compared with a Greenhouse partial-inductance sum over t
 | 3 | 30 | 2 | 40 | 1.2244 | 1.1652 | -4.8 % |
 
 The 2 um, two-turn spiral misses the 10 % bound and stands as a listed miss. Greenhouse's self term counts the 3 um thickness of TopMetal2, which the current-sheet expression leaves out, and on 2 um tracks that thickness is larger than the width. With t set to zero the same sums fall within 3 % of Mohan on all five (greenhouse-5.6). Which of the two is nearer the silicon is open until a measured or field-solved spiral is at hand.
+
+The network itself is checked on the fitted structures of "Fabrication and characterisation of inductors on silicon" (section 5, tables 1 and 2), whose report doc/paper_check.rst is written by `make`. Each structure is computed in closed form and in an ngspice AC deck that `thesp paper` writes, in both readings of the paper's shunt branches (tests/paper.test). The series reading, which is the topology of Thesp's own shunt branch, reproduces the paper's Q. The paper's fr lies near the frequency of peak Q and not at a resonance of its network.
