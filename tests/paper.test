@@ -189,6 +189,20 @@ test paper-2.8 {zero of a nearly lossless network at the LC resonance} -body {
     close_to [::thesp::paper::lc $lossless] [::thesp::paper::zero $lossless series] 1e-5
 } -result 1
 
+# With R1 near zero the network is R and L in series across C = C0 + C1,
+# and Q = (w/R) (L - C R^2 - C w^2 L^2) peaks at w^2 = (L - C R^2) / (3 C L^2)
+test paper-2.9 {peak Q of a plain RL across C against the hand formula} -body {
+    set plain [dict merge $a1 {r1 1e-6}]
+    dict with plain {
+        set c [expr {$c0 + $c1}]
+        set omega [expr {sqrt(($l - $c * $r * $r) / (3.0 * $c * $l * $l))}]
+        set q [expr {$omega / $r * ($l - $c * $r * $r - $c * $omega * $omega * $l * $l)}]
+    }
+    set peak [::thesp::paper::peak $plain series]
+    list [close_to [expr {$omega / (2.0 * acos(-1))}] [dict get $peak freq] 1e-4] \
+        [close_to $q [dict get $peak q] 1e-6]
+} -result {1 1}
+
 # ---------------------------------------------------------------------
 #  Nearer reading
 # ---------------------------------------------------------------------
