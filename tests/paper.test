@@ -342,7 +342,7 @@ foreach name [dict keys $table] {
             set path [file join $decks ${name}_$reading deck.sp]
             file mkdir [file dirname $path]
             ::thesp::paper::deck $name $elements $reading $path $fixture
-            set spice [::thesp::paper::parse [::thesp::paper::simulate $path]]
+            set spice [::thesp::paper::parse [::thesp::spice::run $path]]
             set closed [::thesp::paper::figures $elements $reading]
             set result {}
             foreach index {0 1 2} {

@@ -357,21 +357,6 @@ proc ::thesp::paper::nearer {distances} {
 #  Check run
 # ---------------------------------------------------------------------
 
-# One batch run of a deck in its own folder, returning the output
-proc ::thesp::paper::simulate {path} {
-    if {[auto_execok ngspice] eq ""} {
-        error "thesp: ngspice not found on PATH"
-    }
-    set here [pwd]
-    cd [file dirname $path]
-    set failed [catch {exec ngspice -b [file tail $path] 2>@1} output]
-    cd $here
-    if {$failed} {
-        error "thesp: ngspice failed on $path: $output"
-    }
-    return $output
-}
-
 # Every structure in both readings, closed form and ngspice, with the
 # decks in directory. Returns one dict per structure.
 proc ::thesp::paper::check {fixture directory} {
@@ -387,7 +372,7 @@ proc ::thesp::paper::check {fixture directory} {
             set path [file join $folder deck.sp]
             deck $name $elements $reading $path $fixture
             set closed [figures $elements $reading]
-            if {[catch {parse [simulate $path]} spice]} {
+            if {[catch {parse [::thesp::spice::run $path]} spice]} {
                 error "$spice (deck $path)"
             }
             set comparison [compare $closed $spice]
@@ -434,15 +419,10 @@ proc ::thesp::paper::table {header rows} {
         }
     }
     set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set lines [list $rule]
-    foreach row [linsert $rows 0 $header] {
-        lappend lines [string trimright [join [lmap cell $row width $widths {format %-*s $width $cell}] "  "]]
-        if {$row eq $header} {
-            lappend lines $rule
-        }
-    }
-    lappend lines $rule
-    return [join $lines \n]
+    set cells [lmap row [linsert $rows 0 $header] {
+        string trimright [join [lmap cell $row width $widths {format %-*s $width $cell}] "  "]
+    }]
+    return [join [list $rule [lindex $cells 0] $rule {*}[lrange $cells 1 end] $rule] \n]
 }
 
 proc ::thesp::paper::percent {value} {

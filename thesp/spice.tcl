@@ -61,6 +61,21 @@ proc ::thesp::spice::write_file {path text} {
     }
 }
 
+# One batch run of a deck in its own folder, returning the output
+proc ::thesp::spice::run {path} {
+    if {[auto_execok ngspice] eq ""} {
+        error "thesp: ngspice not found on PATH"
+    }
+    set here [pwd]
+    cd [file dirname $path]
+    set failed [catch {exec ngspice -b [file tail $path] 2>@1} output]
+    cd $here
+    if {$failed} {
+        error "thesp: ngspice failed on $path: $output"
+    }
+    return $output
+}
+
 proc ::thesp::spice::banner {path description params} {
     set rule "* [string repeat = 69]"
     return [join [list $rule "*  [file tail $path] : $description" $rule \
