@@ -334,15 +334,17 @@ test command-4.3 {size reads SPICE suffixes on -L, -f and -footprint} -body {
         [expr {[lindex [rows $output] 0 4] <= 300}]
 } -result {0 1 1 3e+09 1}
 
-test command-4.4 {size -objective area -q 15 takes a smaller spiral of Q 15 or more} -body {
+# Columns 7 and 8 are Q at typical and at the lowest-Q resistivity
+test command-4.4 {size -objective area -q 15 takes a smaller spiral of Q 15 or more at the lowest-Q resistivity} -body {
     lassign [run $thesp size] status output
     set default [lindex [rows $output] 0]
     lassign [run $thesp size -objective area -q 15] status output
     set table [rows $output]
     list $status [string match "*smallest area at Q >= 15\n*" $output] \
-        [expr {[lindex $table 0 4] < [lindex $default 4]}] [expr {[lindex $table 0 7] >= 15}] \
-        [lsort -unique [lmap row $table {expr {[lindex $row 7] >= 15}}]]
-} -result {0 1 1 1 1}
+        [expr {[lindex $table 0 4] < [lindex $default 4]}] [expr {[lindex $table 0 8] >= 15}] \
+        [lsort -unique [lmap row $table {expr {[lindex $row 8] >= 15 && [lindex $row 7] >= [lindex $row 8]}}]] \
+        [string match "*Qlow is Q at the substrate resistivity of lowest Q*" $output]
+} -result {0 1 1 1 1 1}
 
 # Flags refused: each case gives -o a folder that must not appear
 set refusals {

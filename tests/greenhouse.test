@@ -9,21 +9,16 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root thesp]
 package require thesp
+source [file join $root tests listed.tcl]
 
 # Spirals where the two estimates are known to part by more than 10 %
-testConstraint knownMiss 0
+::listed::names greenhouse-5.2
 
 # Relative agreement within 1e-4
 proc tight {expected actual} {
     expr {[string is double -strict $actual] && abs($actual / $expected - 1.0) < 1e-4}
 }
 customMatch tight tight
-
-# Relative agreement within 10 %, Greenhouse against Mohan
-proc loose {expected actual} {
-    expr {[string is double -strict $actual] && abs($actual / $expected - 1.0) < 0.10}
-}
-customMatch loose loose
 
 # ---------------------------------------------------------------------
 #  Neumann integral by quadrature
@@ -142,27 +137,34 @@ test greenhouse-4.4 {a pair adds its mutual twice} -body {
 #  Against the Mohan current sheet
 # ---------------------------------------------------------------------
 
+# Greenhouse against Mohan in percent, within 10 %
+proc apart {name n w s din} {
+    set sum [::thesp::greenhouse::inductance $n $w $s $din]
+    set mohan [::thesp::model::inductance $n $w $s $din]
+    ::listed::within $name "Greenhouse against Mohan" [expr {100.0 * ($sum / $mohan - 1.0)}] 10 %
+}
+
 test greenhouse-5.1 {n 2, w 30, s 2, din 110} -body {
-    ::thesp::greenhouse::inductance 2 30 2 110
-} -match loose -result [::thesp::model::inductance 2 30 2 110]
+    apart greenhouse-5.1 2 30 2 110
+} -result 1
 
 # The 3 um TopMetal2 is thicker than the 2 um track, and the current
 # sheet takes no account of thickness. Greenhouse lands 14 % lower.
-test greenhouse-5.2 {n 2, w 2, s 2, din 60} -constraints knownMiss -body {
-    ::thesp::greenhouse::inductance 2 2 2 60
-} -match loose -result [::thesp::model::inductance 2 2 2 60]
+test greenhouse-5.2 {n 2, w 2, s 2, din 60} -body {
+    apart greenhouse-5.2 2 2 2 60
+} -result 1
 
 test greenhouse-5.3 {n 3, w 7, s 2, din 60} -body {
-    ::thesp::greenhouse::inductance 3 7 2 60
-} -match loose -result [::thesp::model::inductance 3 7 2 60]
+    apart greenhouse-5.3 3 7 2 60
+} -result 1
 
 test greenhouse-5.4 {n 8, w 2, s 2, din 60} -body {
-    ::thesp::greenhouse::inductance 8 2 2 60
-} -match loose -result [::thesp::model::inductance 8 2 2 60]
+    apart greenhouse-5.4 8 2 2 60
+} -result 1
 
 test greenhouse-5.5 {n 3, w 30, s 2, din 40} -body {
-    ::thesp::greenhouse::inductance 3 30 2 40
-} -match loose -result [::thesp::model::inductance 3 30 2 40]
+    apart greenhouse-5.5 3 30 2 40
+} -result 1
 
 # ---------------------------------------------------------------------
 #  Bad input
@@ -189,6 +191,10 @@ test greenhouse-5.6 {thin-sheet sums within 3 % of Mohan} -body {
         }
     }
     set apart
+} -result {}
+
+test greenhouse-7.1 {every listed miss ran} -body {
+    ::listed::unmeasured
 } -result {}
 
 cleanupTests

@@ -9,6 +9,7 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root thesp]
 package require thesp
+source [file join $root tests listed.tcl]
 
 set fixture [file join $root tests fixtures paper_tables.txt]
 set thesp [file join $root bin thesp]
@@ -17,10 +18,9 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file delete -force $scratch
 file mkdir $scratch
 
-# Structure and reading pairs whose closed form and ngspice part by
-# more than the limits; none at present
-testConstraint knownMiss 0
-set misses {}
+# Cases whose closed form and ngspice part by more than the limits,
+# such as paper-5.A4.parallel; none at present
+::listed::names
 
 proc slurp {path} {
     set channel [open $path r]
@@ -333,11 +333,12 @@ test paper-4.11 {worst Q difference, larger one first and last} -body {
 
 set decks [file join $scratch decks]
 
+# Closed form against ngspice in percent: Q within 0.5 %, the zero
+# within 0.2 %
 foreach name [dict keys $table] {
     foreach reading {series parallel} {
-        set constraints [expr {"$name $reading" in $misses ? "knownMiss" : ""}]
-        test paper-5.$name.$reading "$name, $reading reading: Q and zero against ngspice" \
-                -constraints $constraints -body {
+        test paper-5.$name.$reading "$name, $reading reading: Q and zero against ngspice" -body {
+            set case paper-5.$name.$reading
             set elements [dict get $table $name]
             set path [file join $decks ${name}_$reading deck.sp]
             file mkdir [file dirname $path]
@@ -346,9 +347,11 @@ foreach name [dict keys $table] {
             set closed [::thesp::paper::figures $elements $reading]
             set result {}
             foreach index {0 1 2} {
-                lappend result [close_to [dict get $closed q_$index] [dict get $spice q_$index] 0.005]
+                set apart [expr {100.0 * ([dict get $spice q_$index] / [dict get $closed q_$index] - 1.0)}]
+                lappend result [::listed::within $case "Q $index, ngspice against closed form" $apart 0.5 %]
             }
-            lappend result [close_to [dict get $closed zero] [dict get $spice zero] 0.002]
+            set apart [expr {100.0 * ([dict get $spice zero] / [dict get $closed zero] - 1.0)}]
+            lappend result [::listed::within $case "Im(Y11) zero, ngspice against closed form" $apart 0.2 %]
         } -result {1 1 1 1}
     }
 }
@@ -427,6 +430,10 @@ test paper-6.6 {report lists a missed comparison} -body {
     list [regexp {Listed misses, which do not fail CI: A4 \(parallel\)\.} $text] \
         [regexp -line {^A4 .*listed miss$} $text]
 } -result {1 1}
+
+test paper-7.1 {every listed miss ran} -body {
+    ::listed::unmeasured
+} -result {}
 
 file delete -force $scratch
 cleanupTests

@@ -213,5 +213,30 @@ test params-5.7 {a dict that lacks a size fails} -body {
     ::thesp::params::signable {n 2 w 30 s 2}
 } -returnCodes error -match glob -result "*din*"
 
+# The larger side of the box, whichever axis it lies on
+test params-5.8 {wider side first, just inside 400 um} -body {
+    ::thesp::params::ind_fits {-10 -20 390 300}
+} -result 400
+
+test params-5.9 {wider side first, just past 400 um} -body {
+    ::thesp::params::ind_fits {-10 -20 390.5 300}
+} -returnCodes error -result "thesp: IND region 400.5 x 320 um exceeds the 400.0 um side that GFil.i allows"
+
+test params-5.10 {taller side first, just inside 400 um} -body {
+    ::thesp::params::ind_fits {-20 -10 300 390}
+} -result 400
+
+test params-5.11 {taller side first, just past 400 um} -body {
+    ::thesp::params::ind_fits {-20 -10 300 390.5}
+} -returnCodes error -result "thesp: IND region 320 x 400.5 um exceeds the 400.0 um side that GFil.i allows"
+
+test params-5.12 {a box of three numbers fails} -body {
+    ::thesp::params::ind_fits {-20 -10 300}
+} -returnCodes error -result "thesp: IND box '-20 -10 300' is not four coordinates x1 y1 x2 y2"
+
+test params-5.13 {a box with a word fails} -body {
+    ::thesp::params::ind_fits {-20 -10 300 high}
+} -returnCodes error -result "thesp: IND box '-20 -10 300 high' is not four coordinates x1 y1 x2 y2"
+
 file delete -force $scratch
 cleanupTests

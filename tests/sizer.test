@@ -304,23 +304,60 @@ test sizer-4.10 {reach of the grid brackets the target} -body {
 #  Area objective
 # ---------------------------------------------------------------------
 
+set floor [::thesp::sizer::search 1e-9 5e9 250 area 15]
+set small [dict get $floor winner]
+
 test sizer-5.1 {smallest area at Q 15} -body {
-    set result [::thesp::sizer::search 1e-9 5e9 250 area 15]
-    set small [dict get $result winner]
-    list [expr {[dict get $small q] >= 15}] [expr {[dict get $small area] < [dict get $winner area]}]
+    list [expr {[dict get $small q_floor] >= 15}] [expr {[dict get $small area] < [dict get $winner area]}]
 } -result {1 1}
 
-test sizer-5.2 {no kept spiral of the area search is smaller} -body {
-    set result [::thesp::sizer::search 1e-9 5e9 250 area 15]
-    set small [dict get $result winner]
+test sizer-5.2 {no kept spiral of the area search is smaller or under the floor} -body {
     set smaller 0
-    foreach candidate [dict get $result ranked] {
-        if {[dict get $candidate area] < [dict get $small area] || [dict get $candidate q] < 15} {
+    foreach candidate [dict get $floor ranked] {
+        if {[dict get $candidate area] < [dict get $small area] || [dict get $candidate q_floor] < 15} {
             incr smaller
         }
     }
     set smaller
 } -result 0
+
+# The floor is Q at the resistivity of lowest Q, here the low end of
+# the process range, and the typical Q stands beside it
+test sizer-5.4 {floor held at the resistivity of lowest Q} -body {
+    lassign [::thesp::process::range rho_sub] low high
+    set rhos [lmap rho [list $low [::thesp::process::value rho_sub] $high] {
+        dict get [::thesp::sizer::figures {*}[dict values [dict filter $small key n w s din]] 5e9 $rho] q
+    }]
+    list [dict get $small rho_floor] [close_to [tcl::mathfunc::min {*}$rhos] [dict get $small q_floor] 1e-12] \
+        [close_to [lindex $rhos 1] [dict get $small q] 1e-12] [expr {[dict get $small q] > [dict get $small q_floor]}]
+} -result {0.375 1 1 1}
+
+# n 3, w 22, s 2, din 35.5 has Q 15.11 at 50 ohm*cm and 14.63 at 37.5
+test sizer-5.5 {a spiral that reaches the floor only at typical resistivity is not kept} -body {
+    set typical [::thesp::sizer::figures 3 22 2 35.5 5e9]
+    set kept [lmap candidate [dict get $floor ranked] {
+        expr {[dict values [dict filter $candidate key n w s din]] eq {3.0 22.0 2.0 35.5} ? 1 : [continue]}
+    }]
+    list [expr {[dict get $typical q] >= 15}] [llength $kept]
+} -result {1 0}
+
+test sizer-5.6 {floor just at the winner's lowest Q keeps it} -body {
+    set need [dict get $small q_floor]
+    set result [::thesp::sizer::search 1e-9 5e9 250 area $need]
+    dict values [dict filter [dict get $result winner] key n w s din]
+} -result [dict values [dict filter $small key n w s din]]
+
+test sizer-5.7 {floor just past the winner's lowest Q drops it} -body {
+    set need [expr {[dict get $small q_floor] * (1.0 + 1e-9)}]
+    set result [::thesp::sizer::search 1e-9 5e9 250 area $need]
+    set same 0
+    foreach candidate [dict get $result ranked] {
+        if {[dict values [dict filter $candidate key n w s din]] eq [dict values [dict filter $small key n w s din]]} {
+            incr same
+        }
+    }
+    list $same [expr {[dict get [dict get $result winner] area] >= [dict get $small area]}]
+} -result {0 1}
 
 test sizer-5.3 {Q above every spiral refused} -body {
     ::thesp::sizer::search 1e-9 5e9 250 area 18

@@ -3,7 +3,7 @@
 # =====================================================================
 
 namespace eval ::thesp::params {
-    namespace export read signable
+    namespace export read signable ind_fits
 
     variable keys {name shape n w s din freq}
 }
@@ -126,15 +126,27 @@ proc ::thesp::params::signable {params} {
             error "${where}n = $n ends in a part turn, and the kit's LVS deck reads d = 0\
                 for a spiral whose LA lead leaves through a second side; lay out whole turns"
         }
-        lassign [::thesp::geometry::ind_box $n $w $s $din] x1 y1 x2 y2
+        set box [::thesp::geometry::ind_box $n $w $s $din]
     }
+    ind_fits $box $where
+    return $params
+}
+
+# Larger side of an IND box {x1 y1 x2 y2}, refused past the side that
+# GFil.i allows
+proc ::thesp::params::ind_fits {box {where "thesp: "}} {
+    set numbers [lmap value $box {string is double -strict $value}]
+    if {$numbers ne {1 1 1 1}} {
+        error "${where}IND box '$box' is not four coordinates x1 y1 x2 y2"
+    }
+    lassign $box x1 y1 x2 y2
     set side [expr {max($x2 - $x1, $y2 - $y1)}]
     set limit [::thesp::process::value ind_side]
     if {$side > $limit + 1e-9} {
         error "${where}IND region [format %g [expr {$x2 - $x1}]] x [format %g [expr {$y2 - $y1}]] um\
             exceeds the $limit um side that GFil.i allows"
     }
-    return $params
+    return $side
 }
 
 # ---------------------------------------------------------------------

@@ -98,6 +98,21 @@ proc ::thesp::sizer::figures {n w s din freq {rho_sub ""}} {
         ind_x [dict get $drawn ind_x] ind_y [dict get $drawn ind_y]]]
 }
 
+# Q at the resistivity of lowest Q over the process table's range, as
+# {rho_sub q}. The tank Q row holds at every corner, so a Q floor is
+# held there.
+proc ::thesp::sizer::lowest_q {n w s din freq} {
+    variable counts
+    lassign [::thesp::process::range rho_sub] low high
+    set pairs {}
+    foreach rho [list $low [::thesp::process::value rho_sub] $high] {
+        dict incr counts network
+        lappend pairs $rho [dict get [figures $n $w $s $din $freq $rho] q]
+    }
+    set rho [::thesp::model::least $pairs]
+    return [list $rho [dict get $pairs $rho]]
+}
+
 # ---------------------------------------------------------------------
 #  Ranking
 # ---------------------------------------------------------------------
@@ -194,7 +209,8 @@ proc ::thesp::sizer::solve {n w s target low high l_low l_high} {
 
 # Every drawable spiral for L = target at freq with the larger drawn
 # outer axis within footprint (all in SI units but the footprint, in
-# um). objective is q (highest Q) or area (smallest area at Q >= need).
+# um). objective is q (highest Q) or area (smallest area with Q >= need
+# at the resistivity of lowest Q, kept as q_floor and rho_floor).
 # Returns a dict: winner, ranked (kept candidates best first), counts,
 # and reach, the least and greatest L that the grid draws within the
 # IND side of GFil.i.
@@ -289,8 +305,13 @@ proc ::thesp::sizer::search {target freq footprint {objective q} {need 0.0}} {
                         dict incr counts low_resonance
                         continue
                     }
-                    if {$objective eq "area" && [dict get $candidate q] < $need} {
-                        continue
+                    if {$objective eq "area"} {
+                        lassign [lowest_q $n $w $s $step $freq] rho q
+                        if {$q < $need} {
+                            continue
+                        }
+                        dict set candidate rho_floor $rho
+                        dict set candidate q_floor $q
                     }
                     lappend kept $candidate
                 }

@@ -16,7 +16,7 @@ The Thesp command sizes a spiral and then works from its parameter file.
 
 | Command | Writes |
 |---|---|
-| `bin/thesp size [-L 1n] [-f 5G] [-footprint 250u] [-shape square] [-objective q\|area] [-q Q] [-name NAME] [-o DIR]` | a table of the best spirals for the target, and with -o, DIR/NAME.par of the winner; without flags it sizes the 5 GHz tank (1 nH, 250 um) |
+| `bin/thesp size [-L 1n] [-f 5G] [-footprint 250u] [-shape square] [-objective q\|area] [-q Q] [-name NAME] [-o DIR]` | a table of the best spirals for the target, and with -o, DIR/NAME.par of the winner; without flags it sizes the 5 GHz tank (1 nH, 250 um); -q of the area objective is held at the substrate resistivity of lowest Q |
 | `bin/thesp pi FILE [-o DIR]` | DIR/NAME_pi.lib, the inductor2 pi subcircuit, and DIR/NAME_extracted.spice, the spiral cell's own extraction (default DIR build/thesp) |
 | `bin/thesp layout FILE [-o DIR]` | DIR/NAME.mag and DIR/NAME.gds, tiled in Magic with the kit's inductor markers (default DIR build/layout) |
 | `bin/thesp sweep FILE [-o DIR]` | DIR/NAME_q.dat, Q against frequency from 0.1 to 25 GHz (default DIR build/thesp) |
@@ -48,4 +48,6 @@ The spiral cell tank_1n0 and a family of seven spirals at the edges of the drawi
 
 ## 4 Continuous integration
 
-.ci/run installs what is missing, runs `make` and `make test`, then the whole `signoff run signoff/vco.toml`, prints signoff/pending and ends with a line of the form 'N passed, N failed'. It fails when a test fails or when sign-off ends neither in PASS nor in OPEN.
+.ci/run installs what is missing, runs `make` and `make test`, then the whole `signoff run signoff/vco.toml`, prints the listed misses and signoff/pending, and ends with a line of the form 'N passed, N failed'. It fails when a test fails or is skipped, or when sign-off ends neither in PASS nor in OPEN.
+
+A listed miss is a test case whose figure is known to miss its limit. It is named in its test file with `::listed::names` (tests/listed.tcl), still runs in every test run and does not fail CI. `make test` and .ci/run print each one under "Listed misses" with its figure and limit, and a listed case that starts to hold is printed as passing now, so that it can be taken off the list. Any case not on a list fails as usual, and a listed case whose figure is not a number fails too.

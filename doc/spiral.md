@@ -85,7 +85,9 @@ The netlist figure is the sum of Cox/2, Csi and their twins at both ports, as pe
 
 ## 6 Sizing
 
-`thesp size` searches every drawable spiral for a target inductance, frequency and footprint and returns the one of highest Q at the design frequency. The grid is that of the leaf cells: w from 2 to 30 um in 1 um steps, s from 2 um to 3w in 0.5 um steps, and n in quarter turns from 1.5 to 8, of which only whole turns pass the edges of section 3. For each n, w and s, din is solved for the target by secant steps kept inside a bracket and rounded to the 0.5 um grid. Every grid din whose L lies within 1 % of the target is then evaluated, because Q is not highest where L meets the target exactly. A spiral is kept when its larger drawn outer axis fits the footprint, its IND region fits the 400 um of GFil.i and 1/(2 pi sqrt(L C)) is at least twice the design frequency. Ties in Q (within 1e-9) go to the smaller drawn area and then to fewer turns. The second objective (`-objective area -q Q`) returns the smallest area whose Q at the typical process reaches Q.
+`thesp size` searches every drawable spiral for a target inductance, frequency and footprint and returns the one of highest Q at the design frequency. The grid is that of the leaf cells: w from 2 to 30 um in 1 um steps, s from 2 um to 3w in 0.5 um steps, and n in quarter turns from 1.5 to 8, of which only whole turns pass the edges of section 3. For each n, w and s, din is solved for the target by secant steps kept inside a bracket and rounded to the 0.5 um grid. Every grid din whose L lies within 1 % of the target is then evaluated, because Q is not highest where L meets the target exactly. A spiral is kept when its larger drawn outer axis fits the footprint, its IND region fits the 400 um of GFil.i and 1/(2 pi sqrt(L C)) is at least twice the design frequency. Ties in Q (within 1e-9) go to the smaller drawn area and then to fewer turns. The second objective (`-objective area -q Q`) returns the smallest area whose Q reaches Q at the substrate resistivity of lowest Q over the process range, because the VCO's tank Q row must hold at every corner. Thesp evaluates Q at 37.5, 50 and 62.5 ohm-cm for each candidate and holds the least against the floor, and the table prints it as Qlow beside the typical Q.
+
+For 1 nH at 5 GHz in 250 um, `thesp size -objective area -q 15` returns n 3, w 24 um, s 2 um, din 32.5 um (dout 184.5 um, L 0.9923 nH), with Q 15.01 at 37.5 ohm-cm and 15.56 at 50 ohm-cm. The floor held at typical resistivity alone would have returned n 3, w 22 um, din 35.5 um, whose Q is 15.11 at 50 ohm-cm but 14.63 at 37.5 ohm-cm (sizer-5.5). The extra resistivities raise the count of network evaluations of that search from 7 520 to 30 080.
 
 The search runs in closed form. The drawn length, outline, underpass and IND region of a whole-turn spiral are sums over the segment list, written out once in ::thesp::sizer::shape and held equal to the segment list in sizer-1.1, and the elements and Q equal those of ::thesp::model::evaluate to 1e-12 (sizer-1.3).
 
@@ -138,6 +140,6 @@ The Mohan inductance is compared with a Greenhouse partial-inductance sum over t
 | 8 | 2 | 2 | 60 | 8.7357 | 8.2248 | -5.9 % |
 | 3 | 30 | 2 | 40 | 1.2244 | 1.1652 | -4.8 % |
 
-The 2 um, two-turn spiral misses the 10 % bound and stands as a listed miss. Greenhouse's self term counts the 3 um thickness of TopMetal2, which the current-sheet expression leaves out, and on 2 um tracks that thickness is larger than the width. With t set to zero the same sums fall within 3 % of Mohan on all five (greenhouse-5.6). Which of the two is nearer the silicon is open until a measured or field-solved spiral is at hand.
+The 2 um, two-turn spiral misses the 10 % bound and stands as a listed miss. It still runs in every test run, and its figure and limit are printed under "Listed misses" at the end of the test output and of .ci/run, without failing CI. Greenhouse's self term counts the 3 um thickness of TopMetal2, which the current-sheet expression leaves out, and on 2 um tracks that thickness is larger than the width. With t set to zero the same sums fall within 3 % of Mohan on all five (greenhouse-5.6). Which of the two is nearer the silicon is open until a measured or field-solved spiral is at hand.
 
 The network itself is checked on the fitted structures of "Fabrication and characterisation of inductors on silicon" (section 5, tables 1 and 2), whose report doc/paper_check.rst is written by `make`. Each structure is computed in closed form and in an ngspice AC deck that `thesp paper` writes, in both readings of the paper's shunt branches (tests/paper.test). The series reading, which is the topology of Thesp's own shunt branch, reproduces the paper's Q. The paper's fr lies near the frequency of peak Q and not at a resonance of its network.
