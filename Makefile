@@ -17,6 +17,7 @@ params = $(if $(filter $1,$(SIZED)),$(BUILD)/thesp/$1.par,$(PARAMS)/$1.par)
 THESP   := bin/thesp
 PI      := $(foreach name,$(SPIRALS),$(BUILD)/thesp/$(name)_pi.lib $(BUILD)/thesp/$(name)_extracted.spice)
 GDS     := $(foreach name,$(SPIRALS),$(BUILD)/layout/$(name).gds)
+GEOMETRY := $(foreach name,$(SPIRALS),$(BUILD)/layout/$(name).geometry)
 PLOTS   := $(foreach name,$(SIZED),$(BUILD)/thesp/$(name)_q.png)
 REPORTS := doc/paper_check.rst
 SOURCES := $(wildcard thesp/*.tcl) $(THESP)
@@ -24,7 +25,7 @@ LEAVES  := $(wildcard layout/leaf/*.mag) layout/markers.py
 
 .PHONY: all test signoff clean
 
-all: $(PI) $(GDS) $(PLOTS) $(REPORTS)
+all: $(PI) $(GDS) $(GEOMETRY) $(PLOTS) $(REPORTS)
 
 .SECONDEXPANSION:
 
@@ -54,6 +55,17 @@ $(BUILD)/thesp/%_pi.lib $(BUILD)/thesp/%_extracted.spice &: $$(call params,$$*) 
 
 $(BUILD)/layout/%.gds: $$(call params,$$*) $(SOURCES) $(LEAVES)
 	$(THESP) layout $< -o $(BUILD)/layout
+
+# ---------------------------------------------------------------------
+#  Geometry check
+# ---------------------------------------------------------------------
+
+# The report is kept only when the drawing matches; a failing report
+# is printed and removed.
+$(BUILD)/layout/%.geometry: $(BUILD)/layout/%.gds $$(call params,$$*) checks/geometry.py
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) checks/geometry.py $< $(call params,$*) > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
+	mv $@.part $@
 
 # ---------------------------------------------------------------------
 #  Paper check

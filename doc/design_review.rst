@@ -65,7 +65,14 @@ that covers it. A row whose cover is not built yet says so.
        changes no TopMetal2.
      - Two polygons without holes and two TopVia2 clusters are expected,
        each defect is named.
-     - Geometry check cases and the shorted-turn fault. Not built yet.
+     - checks/geometry.py, run by ``make`` on every spiral it draws, and
+       tests/geometry_check.test on hand-drawn spirals:
+       geometry_check-2.1 (bridge between turns, shorted turn), 2.2
+       (bridge to the LB lead, shorted inductor), 2.3 (stray TopVia2
+       under a turn, shorted turn through the underpass), 2.4 (no
+       TopVia2) and 6.1 (all eight spirals that ``make`` draws pass).
+       The shorted_turn fault of signoff/vco.toml bridges two turns in
+       the tiler and is caught by the check on tank_1n0.
    * - 6
      - A dead or growing oscillator reads as a pass
      - medium
@@ -158,8 +165,9 @@ Each is listed with its state in this release.
      - tests/geometry.test, n = 1.75 case (219 and 241 um), and
        tests/sizer.test (sizer-4.4), which holds both drawn axes of every
        spiral the sizer keeps to the footprint. The sizer keeps whole
-       turns only (sizer-4.6). The geometry check is not built yet and
-       carries the rule in its pending row.
+       turns only (sizer-4.6). The geometry check measures and compares
+       dout on both axes (geometry_check-1.2, a 2.25-turn spiral of
+       65 by 72.5 um).
 
 3 Findings of the first layout
 ==============================
@@ -222,7 +230,10 @@ below.
        and GFil.i caps the area of that layer at 400 by 400 um.
      - The sizer must keep the IND box within that area.
      - ``::thesp::params::signable`` (params-5.4, 5.5), which the sizer
-       applies to its winner, and tests/sizer.test (sizer-1.1 for the
+       applies to its winner, and ``::thesp::params::ind_fits``, which
+       takes the larger side of the box whichever axis it lies on
+       (params-5.8 to 5.11, the wider and the taller side each just
+       inside and just past 400 um), and tests/sizer.test (sizer-1.1 for the
        closed-form IND box, sizer-4.5 for the kept spirals).
    * - 3.6
      - Magic keeps no fringe under the TopMetal2 no-fill layer

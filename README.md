@@ -22,7 +22,7 @@ The Thesp command sizes a spiral and then works from its parameter file.
 | `bin/thesp sweep FILE [-o DIR]` | DIR/NAME_q.dat, Q against frequency from 0.1 to 25 GHz (default DIR build/thesp) |
 | `bin/thesp paper TABLE [-o DIR] [-report FILE]` | one ngspice AC deck per structure and reading of the inductor paper's pi network under DIR, and the report of the paper check (default DIR build/paper) |
 
-A parameter file holds one `key value` pair per line, with values in SPICE notation. The keys are name, shape, n (turns, in quarter turns), w, s, din and freq, and each is required once. `make` sizes the VCO's tank spiral with `thesp size` into build/thesp/tank_1n0.par, plots its Q against frequency into build/thesp/tank_1n0_q.png, and builds its model and layout from that file. tests/cases/hand_1n0.par is the spiral that was sized by hand before, kept as a test case. `benches/sizer_benchmark.tcl` times the default search against ngspice AC of the same subcircuit (doc/spiral.md section 6.2). `make` also writes doc/paper_check.rst, the paper check, with `thesp paper` from tests/fixtures/paper_tables.txt. That fixture holds the fitted elements of tables 1 and 2 of "Fabrication and characterisation of inductors on silicon" and is written by `tools/paper_tables.tcl REFERENCE OUTPUT` from the reference copy of the paper, which CI does not read. `thesp pi` and `thesp layout` refuse a spiral that the kit's decks cannot sign off (a part turn, or an IND region over 400 um on a side), and doc/spiral.md gives the cell, its leaf cells and these edges.
+A parameter file holds one `key value` pair per line, with values in SPICE notation. The keys are name, shape, n (turns, in quarter turns), w, s, din and freq, and each is required once. `make` sizes the VCO's tank spiral with `thesp size` into build/thesp/tank_1n0.par, plots its Q against frequency into build/thesp/tank_1n0_q.png, and builds its model and layout from that file. tests/cases/hand_1n0.par is the spiral that was sized by hand before, kept as a test case. `benches/sizer_benchmark.tcl` times the default search against ngspice AC of the same subcircuit (doc/spiral.md section 6.2). `make` also writes doc/paper_check.rst, the paper check, with `thesp paper` from tests/fixtures/paper_tables.txt. That fixture holds the fitted elements of tables 1 and 2 of "Fabrication and characterisation of inductors on silicon" and is written by `tools/paper_tables.tcl REFERENCE OUTPUT` from the reference copy of the paper, which CI does not read. `make` also runs the geometry check, checks/geometry.py, on every spiral that it draws (doc/spiral.md section 7), and stops when a drawing differs from its parameter file. `thesp pi` and `thesp layout` refuse a spiral that the kit's decks cannot sign off (a part turn, or an IND region over 400 um on a side), and doc/spiral.md gives the cell, its leaf cells and these edges.
 
 ## 2 Tools
 
@@ -32,7 +32,7 @@ The project needs the tools below. .ci/run installs the Debian packages of those
 |---|---|
 | tclsh 8.6 with tcltest | Thesp and its tests |
 | Magic 8.3 | leaf cells and the spiral tiler |
-| KLayout 0.30 and its Python module ($PYTHON_EXE) | kit markers on the GDS, the kit's DRC and LVS decks |
+| KLayout 0.30 and its Python module ($PYTHON_EXE) | kit markers on the GDS, the geometry check, the kit's DRC and LVS decks |
 | ngspice 45 | pi model tests and the benches |
 | gnuplot (Debian gnuplot-nox) | the Q-against-frequency plot of the tank spiral |
 | IHP SG13G2 open PDK under $PDK_ROOT | technology, device models and rule decks |
@@ -45,6 +45,8 @@ The project needs the tools below. .ci/run installs the Debian packages of those
 signoff/vco.limits.toml and the starting pending list are copies of the locked specification. They are refreshed with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff lock` compares them. signoff/vco.toml includes the limits and names the cells, their schematics, the project's own extracted netlists and the spiral models.
 
 The spiral cell tank_1n0 and a family of seven spirals at the edges of the drawing grid (doc/spiral.md section 5) are checked by the kit's KLayout DRC and LVS decks through signoff, which holds the leaf cells and the tiler clean. The project runs no DRC deck of its own. Magic cannot extract an inductor, so each cell's extracted netlist is written by `thesp pi`: the inductor2 instance with shunt=0, and the oxide and substrate branches of each port as plain numbers at the substrate resistivity that gives the lowest Q. The family's parameter files and schematics are in tests/cases/, and tests/family.test holds every spiral that `make` draws to a cell of signoff/vco.toml.
+
+signoff/vco.toml also holds the planted faults that its faults item must catch. shorted_turn applies tests/faults/shorted_turn.patch, which makes the tiler bridge two turns, remakes the tank spiral and runs the geometry check on it, which must report a shorted turn.
 
 ## 4 Continuous integration
 

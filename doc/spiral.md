@@ -30,7 +30,7 @@ Not every spiral on the drawing grid (n in quarter turns from 1.5 to 8, w and s 
 | Rule | Reason | Test just past it |
 |---|---|---|
 | whole turns only | A part turn brings LA out through a second side of the core, and the kit's LVS deck then reads d = 0. | params-5.2 (n = 2.25), params-5.3 (n = 7.75) |
-| larger side of IND at most 400 um | Magic writes the GatPoly no-fill layer over IND, and GFil.i flags that layer where its bounding box is larger than 400 um on a side. | params-5.5 (din 234.5 um, IND 368.5 x 400.5 um) |
+| larger side of IND at most 400 um | Magic writes the GatPoly no-fill layer over IND, and GFil.i flags that layer where its bounding box is larger than 400 um on a side. | params-5.5 (din 234.5 um, IND 368.5 x 400.5 um), params-5.9 and 5.11 (the wider and the taller side 400.5 um) |
 
 The reader's own limits (TM2.a, TM2.b, s at most 3w, the quarter-turn and 0.5 um grids) stand before these.
 
@@ -143,3 +143,30 @@ The Mohan inductance is compared with a Greenhouse partial-inductance sum over t
 The 2 um, two-turn spiral misses the 10 % bound and stands as a listed miss. It still runs in every test run, and its figure and limit are printed under "Listed misses" at the end of the test output and of .ci/run, without failing CI. Greenhouse's self term counts the 3 um thickness of TopMetal2, which the current-sheet expression leaves out, and on 2 um tracks that thickness is larger than the width. With t set to zero the same sums fall within 3 % of Mohan on all five (greenhouse-5.6). Which of the two is nearer the silicon is open until a measured or field-solved spiral is at hand.
 
 The network itself is checked on the fitted structures of "Fabrication and characterisation of inductors on silicon" (section 5, tables 1 and 2), whose report doc/paper_check.rst is written by `make`. Each structure is computed in closed form and in an ngspice AC deck that `thesp paper` writes, in both readings of the paper's shunt branches (tests/paper.test). The series reading, which is the topology of Thesp's own shunt branch, reproduces the paper's Q. The paper's fr lies near the frequency of peak Q and not at a resonance of its network.
+
+## 7 Geometry check
+
+checks/geometry.py holds a drawn spiral to its parameter file. `make` runs it on every spiral that it draws and keeps the report as build/layout/NAME.geometry only when the check passes. It reads the flattened GDS with KLayout and works on the shapes inside IND.
+
+The check first looks at how the coil is joined. A correct spiral has exactly two TopMetal2 polygons inside IND (the coil with its LA lead, and the LB landing with its lead), neither with a hole, one TopMetal1 underpass and exactly two TopVia2 clusters, one in the w by w square at each end of the underpass, each under TopMetal2. The defects below are reported by name.
+
+| Drawn defect | Seen as | Reported as |
+|---|---|---|
+| TopMetal2 across the gap between two turns | a hole in the coil polygon | shorted turn |
+| TopMetal2 from the outer turn to the LB landing | one TopMetal2 polygon | shorted inductor |
+| TopVia2 anywhere but the ends of the underpass | a third cluster, or one that leaves an end square | shorted turn through the underpass |
+| a turn cut through | three or more TopMetal2 polygons | open spiral |
+
+It then measures the coil. The centre of the opening is found as the gap between metal, horizontal and vertical through the same point, whose lesser side is largest. The channel between turns is only s wide one way, and the gaps beside the leads open below the coil, so neither is taken. Rays from the centre to the four sides cross every track once. The crossings give the turns in quarters (tracks per side) and the width of every segment, the gaps between crossings give every spacing, and the first and last crossings give din and dout on each axis. KLayout width and space checks over the whole TopMetal2 inside IND add any place narrower than w or closer than s by half a grid step or more, which the rays may pass by.
+
+Each measure is compared with the value that the parameter file implies, and the worst value of each kind is printed with its difference. The limits are given below.
+
+| Measure | Passes when |
+|---|---|
+| turns, and tracks on each side | equal to n and to the tracks that n quarter turns lay on each side |
+| width, spacing | the worst value differs from w or s by less than one grid step (0.5 um) |
+| din and dout, each axis | differs by less than one grid step from din and from din + (tracks on both sides) w + (tracks - 2) s |
+
+The check exits with 1 on any mismatch or defect and with 2 when the GDS, its IND region, its TopMetal2 or the parameter file cannot be read. tests/cases/geometry_spiral.py draws spirals rectangle by rectangle, apart from Thesp's own geometry, and tests/geometry_check.test holds the check to them. On n 3, w 5 um, s 2.5 um, din 40 um it measures 3 tracks a side, 5.000 um, 2.500 um, din 40.000 um and dout 80.000 um on both axes, as constructed, and on a 2.25-turn spiral dout 65 and 72.5 um. A track narrowed by 0.49 um passes and one narrowed by 0.5 um fails on width and spacing.
+
+The check has two known blind spots. A track widened outward on the outer turn, away from the rays, is neither measured nor closer to a neighbour, so it passes. The turn count rests on the opening being the gap of highest score. The channel and the slot at the inner end score at most s, and the reader takes din of at least w + s, so the opening wins on every readable spiral, but a drawing far from its parameters may be measured from the wrong gap. It then fails on din and turns.
