@@ -23,7 +23,7 @@ REPORTS := doc/paper_check.rst
 SOURCES := $(wildcard thesp/*.tcl) $(THESP)
 LEAVES  := $(wildcard layout/leaf/*.mag) layout/markers.py
 
-.PHONY: all test signoff clean
+.PHONY: all test signoff study clean
 
 all: $(PI) $(GDS) $(GEOMETRY) $(PLOTS) $(REPORTS)
 
@@ -73,6 +73,17 @@ $(BUILD)/layout/%.geometry: $(BUILD)/layout/%.gds $$(call params,$$*) checks/geo
 
 doc/paper_check.rst: tests/fixtures/paper_tables.txt $(SOURCES)
 	$(THESP) paper $< -o $(BUILD)/paper -report $@
+
+# ---------------------------------------------------------------------
+#  Varactor and tank studies
+# ---------------------------------------------------------------------
+
+# Not part of CI. Each run leaves run.log and post.log under
+# build/study/spec/BENCH/CORNER.
+STUDY_CORNERS := tt,slow_hot,fast_cold
+
+study: $(BUILD)/thesp/tank_1n0_pi.lib
+	signoff sim signoff/vco.toml varactor tank_plan --corner $(STUDY_CORNERS) --schematic -j 2 --out $(BUILD)/study
 
 # ---------------------------------------------------------------------
 #  Tests and sign-off

@@ -28,14 +28,20 @@ that covers it. A row whose cover is not built yet says so.
        corners, against the 1.174 that 4.8 to 5.2 GHz needs.
      - Inversion-mode varactors built from the kit's MOS devices, chosen
        by a characterisation bench.
-     - Varactor bench and spec:band. Not built yet.
+     - benches/varactor.sp, run by ``make study`` at tt, slow_hot and
+       fast_cold: the S-Varicap row (sv) tunes 1.21 to 1.23, and the
+       chosen RF MOS bank 1.90 to 1.93 (doc/vco.rst section 2). spec:band
+       on the VCO is not built yet.
    * - 2
      - S-Varicap model aborts hot transients
      - high
      - The model's well diode (vj = 0.1 V) turns negative near 53 C, and
        a transient with the well reverse biased stops at its first step.
      - The S-Varicap is not used with a biased well.
-     - osc bench at slow_hot and the 125 C crossings. Not built yet.
+     - The varactor is an RF MOS bank, not the S-Varicap. The transient
+       of benches/varactor.sp at slow_hot (125 C, VTUNE 1.2 V) completes
+       for every candidate and for the S-Varicap with its well on VSS.
+       The osc bench at slow_hot is not built yet.
    * - 3
      - Own extraction inherits Magic's npn13G2 faults
      - high
@@ -285,8 +291,13 @@ below with their state in this release.
        so tank Q and swing read high.
      - The varactor is characterised and simulated as the kit's RF MOS
        device, one instance per finger.
-     - Varactor study and the tank and osc benches. Not built yet,
-       listed with vco:spec in signoff/pending.
+     - benches/varactor.sp shows both forms side by side at three
+       corners: the 8 by 0.13 um finger has Q 25.6 to 28.3 in the RF form
+       against 152 to 167 in the plain form, and the 8 by 0.45 um
+       thick-oxide finger 11.1 to 11.7 against 23 to 26. The bank is
+       drawn in the RF form, one instance per finger
+       (vco/varactor.spice), and the tank bench (benches/tank.sp) runs on
+       it. The osc bench is not built yet.
    * - 10
      - The spiral family at the grid's edges cannot pass signoff
      - medium

@@ -11,6 +11,7 @@ The commands below build everything and run the project's tests from the reposit
 | `make` | builds every netlist and layout from source under build/ |
 | `make test` | runs the tcltest suites in tests/ (after `make`) |
 | `make signoff` | runs `signoff run signoff/vco.toml` on what `make` built |
+| `make study` | runs the varactor study and the tank bench with `signoff sim` at tt, slow_hot and fast_cold into build/study/ (not part of CI) |
 
 The Thesp command sizes a spiral and then works from its parameter file.
 
@@ -45,6 +46,8 @@ The project needs the tools below. .ci/run installs the Debian packages of those
 signoff/vco.limits.toml and the starting pending list are copies of the locked specification. They are refreshed with `rsync -rl --exclude pending ../shared/lock/ .`, and `signoff lock` compares them. signoff/vco.toml includes the limits and names the cells, their schematics, the project's own extracted netlists and the spiral models.
 
 The spiral cell tank_1n0 and a family of seven spirals at the edges of the drawing grid (doc/spiral.md section 5) are checked by the kit's KLayout DRC and LVS decks through signoff, which holds the leaf cells and the tiler clean. The project runs no DRC deck of its own. Magic cannot extract an inductor, so each cell's extracted netlist is written by `thesp pi`: the inductor2 instance with shunt=0, and the oxide and substrate branches of each port as plain numbers at the substrate resistivity that gives the lowest Q. The family's parameter files and schematics are in tests/cases/, and tests/family.test holds every spiral that `make` draws to a cell of signoff/vco.toml.
+
+The VCO's varactor bank (vco/varactor.spice, written by tools/varactor_netlist.tcl) and the planned tank that stands for the VCO until its core is drawn (vco/tank_plan.spice) are cells of signoff/vco.toml without a layout. Their benches, benches/varactor.sp and benches/tank.sp, feed no row and are run by `make study`. doc/vco.rst, the VCO datasheet, holds the tuning plan that they give.
 
 signoff/vco.toml also holds the planted faults that its faults item must catch. shorted_turn applies tests/faults/shorted_turn.patch, which makes the tiler bridge two turns, remakes the tank spiral and runs the geometry check on it, which must report a shorted turn.
 
