@@ -47,7 +47,14 @@ $(BUILD)/thesp/%_q.dat: $$(call params,$$*) $(SOURCES)
 # ---------------------------------------------------------------------
 
 $(BUILD)/thesp/%_pi.lib $(BUILD)/thesp/%_extracted.spice &: $$(call params,$$*) $(SOURCES)
-	$(THESP) pi $< -o $(BUILD)/thesp
+	$(THESP) pi $< -o $(BUILD)/thesp $(PI_FLAGS)
+
+# The tank spiral's model carries half of the tank wiring. Both files of
+# the pair get the flag, so the library cannot lose the wiring when make
+# reaches the rule through the netlist.
+TANK_PI := $(BUILD)/thesp/tank_1n0_pi.lib $(BUILD)/thesp/tank_1n0_extracted.spice
+$(TANK_PI): PI_FLAGS := -wires vco/wires.txt
+$(TANK_PI): vco/wires.txt
 
 # ---------------------------------------------------------------------
 #  Spiral layouts
@@ -83,7 +90,7 @@ doc/paper_check.rst: tests/fixtures/paper_tables.txt $(SOURCES)
 STUDY_CORNERS := tt,slow_hot,fast_cold
 
 study: $(BUILD)/thesp/tank_1n0_pi.lib
-	signoff sim signoff/vco.toml varactor tank_plan --corner $(STUDY_CORNERS) --schematic -j 2 --out $(BUILD)/study
+	signoff sim signoff/vco.toml varactor tank --corner $(STUDY_CORNERS) --schematic -j 2 --out $(BUILD)/study
 
 # ---------------------------------------------------------------------
 #  Tests and sign-off

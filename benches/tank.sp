@@ -1,4 +1,4 @@
-Tank bench: differential impedance of tank_plan over VTUNE
+Tank bench: differential impedance of the VCO tank over VTUNE
 * =====================================================================
 *  tank.sp : differential tank impedance over the tuning range
 * =====================================================================
@@ -10,7 +10,7 @@ Tank bench: differential impedance of tank_plan over VTUNE
 *  Tank
 * ---------------------------------------------------------------------
 
-XDUT  vdd   0     ibias vtune outp outn tank_plan
+XDUT  vdd   0     ibias vtune outp outn vco
 
 VDD   vdd   0     {vdd}
 IBIAS vdd   ibias dc 0

@@ -195,7 +195,7 @@ proc ::tank::report {folder} {
     }
     lassign [nearest $points] picked f0 bandwidth q
 
-    set lines [list "tank_plan resonance over VTUNE" \
+    set lines [list "tank resonance over VTUNE" \
         [format "  %8s %9s %9s %8s %9s" VTUNE/V f0/GHz BW/MHz Q |Z|/ohm]]
     foreach point $points {
         lassign $point vtune f0_point bandwidth_point q_point peak_point

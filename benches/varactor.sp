@@ -6,12 +6,12 @@ Varactor characterisation at 5 GHz
 * gate on a tank node at VDD and source and drain on VTUNE, the kit's
 * S-Varicap with its well at VSS and AC-coupled gates, and the chosen
 * bank of one tank side (cell varactor), whose gates are AC coupled
-* and held at three quarters of VDD. benches/varactor_post.tcl reads
+* and held at 0.7 VDD. benches/varactor_post.tcl reads
 * the point lines from the log.
 
 .param vtune=0
 .param swing=0.25
-.param bias={0.75*vdd}
+.param bias={0.7*vdd}
 
 * supplies
 Vtune  vt    0  dc {vtune}
@@ -73,7 +73,7 @@ let omega = 2*pi*5e9
 let points = 13
 
 * names for the report
-echo "candidate bank varactor cell of vco/varactor.spice, AC coupled, gates at 0.75 VDD"
+echo "candidate bank varactor cell of vco/varactor.spice, AC coupled, gates at 0.7 VDD"
 echo "candidate lv1 sg13_lv_nmos rfmode=1, 2 by 0.13 um"
 echo "candidate lv2 sg13_lv_nmos rfmode=1, 4 by 0.13 um"
 echo "candidate lv3 sg13_lv_nmos rfmode=1, 8 by 0.13 um"

@@ -87,8 +87,13 @@ that covers it. A row whose cover is not built yet says so.
      - Swing over a fixed final window, frequency only from a settled
        swing of at least 50 mVpp within 3 to 8 GHz, failing values
        otherwise.
-     - osc bench cases for a dead and a growing oscillator, and the tail
-       fault. Not built yet.
+     - benches/osc_post.tcl and tests/osc.test: osc-2.1 to 2.13 hold
+       each validity bound just inside and just past (swing 49.9 and
+       50.1 mVpp, 3 and 8 GHz, an envelope 1.9 and 2.1 % from settled),
+       and osc-3.5 turns every figure into its failing value when one
+       point is dead. The tail_starve fault halves the tail and is
+       caught on swing while the VCO still oscillates (doc/vco.rst
+       section 6).
    * - 7
      - Sizer time budget left out the din search
      - medium
@@ -132,7 +137,11 @@ Each is listed with its state in this release.
      - The self and mutual inductance of the leads and VDD link, taken
        from the drawn layout, is added with its resistance to the
        spirals' series branch in every bench.
-     - Not built yet. Listed with vco:spec in signoff/pending.
+     - vco/wires.txt (planned wires), ``thesp pi -wires`` and
+       tests/wires.test (wires-1.1 to 3.9). The planned 418 um of wire
+       add 246 pH to the loop, 123 pH to each spiral's series branch,
+       about 12 % of the spiral, which the tank and osc benches carry.
+       The layout issue replaces the file with the drawn wires.
    * - 2.2
      - Extra corners run only the tank bench
      - medium
@@ -149,7 +158,10 @@ Each is listed with its state in this release.
        1.2 V, where swing can fall below 400 mVpp while both ends pass.
      - osc also runs at interior VTUNE points, including the point of
        lowest varactor Q, and reports the worst of each figure.
-     - Not built yet. Listed with vco:spec in signoff/pending.
+     - benches/osc.sp runs VTUNE 0, 0.4 and 1.2 V. The bank's Q is
+       lowest at 0 V at tt and slow_hot and at 0.4 V at fast_cold
+       (doc/vco.rst section 2.4), and osc-3.1 and 3.2 hold the worst of
+       each figure over the points in both orders.
    * - 2.4
      - Varactor gate resistance missing from the simulated netlist
      - medium
@@ -158,7 +170,11 @@ Each is listed with its state in this release.
      - Each varactor's gate resistance, computed from the drawn fingers,
        is written as a series resistor in the netlist that the benches
        simulate.
-     - Not built yet. Listed with vco:spec in signoff/pending.
+     - The RF form of the kit's MOS model holds each finger's gate
+       resistance (69 ohm for 8 by 0.13 um, doc/vco.rst section 2.2),
+       and every bench simulates the bank finger by finger in that
+       form, so no resistor is added on the schematic. The extraction
+       must add only the wiring to the gate contacts.
    * - 2.5
      - Part-turn spirals are larger than their footprint
      - medium
@@ -296,8 +312,7 @@ below with their state in this release.
        against 152 to 167 in the plain form, and the 8 by 0.45 um
        thick-oxide finger 11.1 to 11.7 against 23 to 26. The bank is
        drawn in the RF form, one instance per finger
-       (vco/varactor.spice), and the tank bench (benches/tank.sp) runs on
-       it. The osc bench is not built yet.
+       (vco/varactor.spice), and the tank and osc benches run on it.
    * - 10
      - The spiral family at the grid's edges cannot pass signoff
      - medium
@@ -322,8 +337,11 @@ below with their state in this release.
        loss.
      - The pi model takes the wiring's inductance and only its
        skin-effect excess over the DC resistance.
-     - Not built yet (no VCO layout), listed with vco:spec in
-       signoff/pending.
+     - tests/wires.test (wires-2.3 to 2.5): planned wires add their
+       whole 5 GHz resistance to the model, drawn wires only the excess
+       over DC, and model and extraction together hold the 5 GHz
+       resistance once. With the planned floorplan the DC part is
+       0.115 ohm per spiral, 8.6 % of the spiral's 1.340 ohm.
    * - 12
      - The band row as worded can never pass
      - low
@@ -331,5 +349,5 @@ below with their state in this release.
        min(4800 - f, f - 5200) is at most -200 MHz.
      - cover_mhz is min(4800 - lowest fmin, highest fmax - 5200) over
        all points.
-     - osc bench. Not built yet, listed with vco:spec in
-       signoff/pending.
+     - benches/osc_post.tcl, tests/osc.test (osc-3.3, 3.4: the cover
+       figure set by fmin and by fmax, each in both orders).

@@ -470,13 +470,20 @@ proc values {output} {
     return $result
 }
 
+# The built library carries half of the tank wiring in L1 and R1 as
+# well, so the closed form takes the same share
+set share [::thesp::wires::share [::thesp::wires::read [file join $root vco wires.txt]] [dict get $tank freq]]
+set wired [dict merge $model [dict create \
+    l [expr {[dict get $model l] + [dict get $share l]}] \
+    r [expr {[dict get $model r] + [dict get $share r]}]]]
+
 # The subcircuit holds R at the design frequency, so the closed form
 # is taken on the same elements at each frequency
 foreach {label freq} {1 1e9 5 5e9 10 10e9} {
     test sizer-8.$label "closed-form Q against ngspice AC at $label GHz" -body {
         set printed [values [ngspice [join [list "ac lin 1 $freq $freq" \
             "let q = -imag(i(vla))/real(i(vla))" "print q"] \n]]]
-        set q [::thesp::model::quality $model $freq]
+        set q [::thesp::model::quality $wired $freq]
         list [expr {$q > 0}] [close_to [dict get $printed q] $q 0.005]
     } -result {1 1}
 }
@@ -484,7 +491,7 @@ foreach {label freq} {1 1e9 5 5e9 10 10e9} {
 # Linear interpolation of the sign change of Im(Y11) on a fine sweep
 # around the closed form's zero
 test sizer-8.4 {first zero of Im(Y11) against ngspice AC} -body {
-    set zero [::thesp::model::self_resonance $model]
+    set zero [::thesp::model::self_resonance $wired]
     set low [expr {0.97 * $zero}]
     set high [expr {1.03 * $zero}]
     set output [ngspice [join [list "ac lin 601 $low $high" \

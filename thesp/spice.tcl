@@ -107,24 +107,61 @@ proc ::thesp::spice::resistance {params} {
 #  Pi library
 # ---------------------------------------------------------------------
 
-proc ::thesp::spice::pi {params path} {
+# Header lines of the tank wiring that L1 and R1 carry
+proc ::thesp::spice::wiring {wires share freq} {
+    set ghz [number [expr {$freq / 1e9}]]
+    append text "* L1 and R1 also carry half of the tank wiring.\n"
+    if {[dict get $wires state] eq "drawn"} {
+        append text "* R1 takes only the wires' R at $ghz GHz in excess of DC, since\n"
+        append text "* extraction of the drawn wires holds their DC R.\n"
+    } else {
+        append text "* R1 takes the wires' whole R at $ghz GHz, since nothing else holds\n"
+        append text "* it before layout.\n"
+    }
+    append text "* R figures are at the typical rsh_tm2.\n"
+    foreach {label value} [list \
+        "wires file"           [dict get $wires file] \
+        "state"                [dict get $wires state] \
+        "loop L"               [format "%.4g pH" [expr {[dict get $share loop_l] * 1e12}]] \
+        "loop R at $ghz GHz"   [format "%.4g ohm" [dict get $share loop_r]] \
+        "loop R at DC"         [format "%.4g ohm" [dict get $share loop_r_dc]] \
+        "L added per spiral"   [format "%.4g pH" [expr {[dict get $share l] * 1e12}]] \
+        "R added per spiral"   [format "%.4g ohm" [dict get $share r]]] {
+        append text [format "*   %-22s %s\n" $label $value]
+    }
+    return $text
+}
+
+# The optional wires dict adds its share to the series branch
+proc ::thesp::spice::pi {params path {wires ""}} {
     set model [::thesp::model::evaluate $params]
     set cox [number [expr {[dict get $model cox] / 2.0}]]
     set csi [number [dict get $model csi]]
     set depth [exact [expr {[dict get $model rsi] / [dict get $model rho_sub]}]]
     set freq [dict get $params freq]
+    set inductance [dict get $model l]
+    set series [resistance $params]
+    if {$wires ne ""} {
+        set share [::thesp::wires::share $wires $freq]
+        set inductance [expr {$inductance + [dict get $share l]}]
+        append series " + [::thesp::wires::expression $wires $freq]"
+    }
 
     append text [banner $path "pi model of spiral [dict get $params name]" $params]
     append text "* rsh_tm2 and rsh_tm1 (ohm/sq) and rho_sub (ohm*m) are global\n"
     append text "* parameters that the sign-off corner sets before this file is\n"
     append text "* included, so they are not defined here.\n"
     append text "* R holds at [number [expr {$freq / 1e9}]] GHz only.\n"
-    append text "* shunt=0 opens both shunt branches (their Cox/2 becomes 0 F).\n\n"
+    append text "* shunt=0 opens both shunt branches (their Cox/2 becomes 0 F).\n"
+    if {$wires ne ""} {
+        append text [wiring $wires $share $freq]
+    }
+    append text "\n"
 
     append text ".subckt inductor2 LA LB SUB [instance_values $params 1]\n"
     append text "\n* series branch\n"
-    append text "L1    LA    mid   [number [dict get $model l]]\n"
-    append text "R1    mid   LB    r={[resistance $params]}\n"
+    append text "L1    LA    mid   [number $inductance]\n"
+    append text "R1    mid   LB    r={$series}\n"
     append text "+ tc1=[number [dict get $model tc1]]\n"
     append text "C0    LA    LB    [number [dict get $model c0]]\n"
     foreach port {LA LB} {

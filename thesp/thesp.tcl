@@ -6,7 +6,7 @@ namespace eval ::thesp {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {units process params geometry greenhouse model spice sizer paper} {
+foreach part {units process params geometry greenhouse model spice wires sizer paper} {
     source [file join $::thesp::home $part.tcl]
 }
 

@@ -1,0 +1,523 @@
+# =====================================================================
+#  osc_post.tcl : oscillator figures from the osc bench
+# =====================================================================
+
+namespace eval ::osc {
+    # windows at the end of each transient
+    variable final_window      4e-9
+    variable frequency_cycles  50
+    variable settle_cycles     20
+
+    # validity of a point
+    variable dead_swing        0.050
+    variable settle_limit      0.02
+    variable lowest            3e9
+    variable highest           8e9
+
+    # The RF MOS model of the varactor fingers moves both outputs by
+    # about 150 mV in common mode during the first picosecond, an
+    # artefact of its initial state. Peaks are taken from here on.
+    variable peak_start        10e-12
+
+    # start-up level and band edges (MHz)
+    variable startup_level     0.9
+    variable band_low          4800.0
+    variable band_high         5200.0
+
+    # Printed in place of every figure when a point is invalid. Each
+    # value fails its row of the specification table, and the oxide and
+    # Vce peaks, which have no row, read an impossible 99 V.
+    variable failing {
+        cover_mhz   -9999
+        core_ma     999
+        swing_mvpp  0
+        startup_ns  9999
+        vox_peak_v  99
+        vce_peak_v  99
+    }
+
+    variable columns {time VTUNE vd supply oxide_p oxide_n vce_p vce_n}
+}
+
+# ---------------------------------------------------------------------
+#  Data files
+# ---------------------------------------------------------------------
+
+proc ::osc::number {text what where} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+            || [catch {expr {double($text)}} value] || abs($value) == Inf} {
+        error "$where: $what is not a finite number: '$text'"
+    }
+    return $value
+}
+
+proc ::osc::slurp {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# VTUNE points of the run, in the deck's order
+proc ::osc::read_points {path} {
+    set points {}
+    foreach word [regexp -all -inline {\S+} [slurp $path]] {
+        set vtune [number $word VTUNE $path]
+        if {$vtune in $points} {
+            error "$path: VTUNE $word is listed twice"
+        }
+        lappend points $vtune
+    }
+    if {[llength $points] == 0} {
+        error "$path: no VTUNE points"
+    }
+    return $points
+}
+
+# osc.dat holds one row per time point: time (s), VTUNE (V), V(OUTP) -
+# V(OUTN), supply current (A), both banks' gate-oxide voltages and both
+# transistors' Vce (V), with the rows of one VTUNE point together. The
+# result is a dict of VTUNE to a list of seven column lists.
+proc ::osc::read_data {path} {
+    variable columns
+    set width [llength $columns]
+    set text [slurp $path]
+
+    set order {}
+    set current ""
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set where "$path:$row"
+
+        # Only digits, signs, points and exponents reach scan, which
+        # keeps out nan, inf and hex
+        if {![regexp {^[-+0-9.eE \t\r]*$} $line] || [catch {llength $line} count]
+                || $count != $width
+                || [scan $line "%e %e %e %e %e %e %e %e %s" time vtune vd supply \
+                    oxide_p oxide_n vce_p vce_n extra] != $width
+                || max(abs($time), abs($vtune), abs($vd), abs($supply), abs($oxide_p),
+                    abs($oxide_n), abs($vce_p), abs($vce_n)) == Inf} {
+            set words [regexp -all -inline {\S+} $line]
+            if {[llength $words] != $width} {
+                error "$where: expected $width columns ([join $columns {, }]), got [llength $words]"
+            }
+            foreach word $words name $columns {
+                number $word $name $where
+            }
+            error "$where: cannot read '[string trim $line]'"
+        }
+
+        if {$current eq "" || $vtune != $current} {
+            if {$vtune in $order} {
+                error "$where: VTUNE $vtune appears in two separate runs"
+            }
+            if {$time != 0} {
+                error "$where: the run at VTUNE $vtune does not start at t = 0"
+            }
+            lappend order $vtune
+            set current $vtune
+            set last -1.0
+        }
+        if {$time <= $last} {
+            error "$where: time does not rise within the run at VTUNE $vtune"
+        }
+        set last $time
+
+        foreach name {time vd supply oxide_p oxide_n vce_p vce_n} {
+            lappend data($vtune,$name) [set $name]
+        }
+    }
+
+    if {[llength $order] == 0} {
+        error "$path: no data rows"
+    }
+    set runs [dict create]
+    foreach vtune $order {
+        set lists {}
+        foreach name {time vd supply oxide_p oxide_n vce_p vce_n} {
+            lappend lists $data($vtune,$name)
+        }
+        dict set runs $vtune $lists
+    }
+    return $runs
+}
+
+# ---------------------------------------------------------------------
+#  Zero crossings and envelope
+# ---------------------------------------------------------------------
+
+# Crossings of zero as {time index direction}, the time linearly
+# interpolated and index the first sample after the crossing
+proc ::osc::crossings {times values} {
+    set result {}
+    set previous [lindex $values 0]
+    set count [llength $values]
+    for {set index 1} {$index < $count} {incr index} {
+        set value [lindex $values $index]
+        if {($previous < 0) != ($value < 0)} {
+            set before [lindex $times [expr {$index - 1}]]
+            set after [lindex $times $index]
+            set time [expr {$before + $previous / ($previous - $value) * ($after - $before)}]
+            lappend result [list $time $index [expr {$value >= 0 ? 1 : -1}]]
+        }
+        set previous $value
+    }
+    return $result
+}
+
+# Vertex {x y} of the parabola through three points, with x taken about
+# the middle one
+proc ::osc::vertex {x1 y1 x2 y2 x3 y3} {
+    set u1 [expr {$x1 - $x2}]
+    set u3 [expr {$x3 - $x2}]
+    set d1 [expr {$y1 - $y2}]
+    set d3 [expr {$y3 - $y2}]
+    set a [expr {($d1 * $u3 - $d3 * $u1) / ($u1 * $u3 * ($u1 - $u3))}]
+    set b [expr {($u1 * $u1 * $d3 - $u3 * $u3 * $d1) / ($u1 * $u3 * ($u1 - $u3))}]
+    if {$a >= 0} {
+        return [list $x2 $y2]
+    }
+    set offset [expr {-$b / (2.0 * $a)}]
+    if {$offset < $u1 || $offset > $u3} {
+        return [list $x2 $y2]
+    }
+    return [list [expr {$x2 + $offset}] [expr {$y2 - $b * $b / (4.0 * $a)}]]
+}
+
+# Peak |value| of each half cycle as {time peak}, from the start of the
+# record to the last crossing. The leading part before the first
+# crossing counts as a half cycle. A parabola through the largest
+# sample and its neighbours places the peak between samples, so a
+# coarse time step does not show as a ripple on the envelope.
+proc ::osc::envelope {times values crossings} {
+    set result {}
+    set start 0
+    foreach crossing $crossings {
+        set stop [lindex $crossing 1]
+        set top $start
+        for {set index $start} {$index < $stop} {incr index} {
+            if {abs([lindex $values $index]) > abs([lindex $values $top])} {
+                set top $index
+            }
+        }
+        if {$top > $start && $top < $stop - 1} {
+            set points {}
+            foreach index [list [expr {$top - 1}] $top [expr {$top + 1}]] {
+                lappend points [lindex $times $index] [expr {abs([lindex $values $index])}]
+            }
+            lappend result [vertex {*}$points]
+        } else {
+            lappend result [list [lindex $times $top] [expr {abs([lindex $values $top])}]]
+        }
+        set start $stop
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------
+#  One tuning point
+# ---------------------------------------------------------------------
+
+# Largest value of the given columns from a time on, or of their
+# magnitudes
+proc ::osc::peak {times lists from {magnitude 0}} {
+    set first [lsearch -sorted -real -bisect $times $from]
+    if {$first < 0 || [lindex $times $first] < $from} {
+        incr first
+    }
+    set result -Inf
+    foreach values $lists {
+        foreach value [lrange $values $first end] {
+            if {$magnitude} {
+                set value [expr {abs($value)}]
+            }
+            if {$value > $result} {
+                set result $value
+            }
+        }
+    }
+    return $result
+}
+
+# Value at time, linearly interpolated from the sample at index on
+proc ::osc::sample {times values index time} {
+    set before [lindex $times $index]
+    if {$index >= [llength $times] - 1 || $time == $before} {
+        return [lindex $values $index]
+    }
+    set after [lindex $times $index+1]
+    set low [lindex $values $index]
+    set high [lindex $values $index+1]
+    return [expr {$low + ($high - $low) * ($time - $before) / ($after - $before)}]
+}
+
+# Time average of values from one time to another, trapezoidal
+proc ::osc::average {times values from to} {
+    set first [lsearch -sorted -real -bisect $times $from]
+    set last [lsearch -sorted -real -bisect $times $to]
+    set previous_time $from
+    set previous [sample $times $values $first $from]
+    set area 0.0
+    for {set index [expr {$first + 1}]} {$index <= $last} {incr index} {
+        set time [lindex $times $index]
+        set value [lindex $values $index]
+        set area [expr {$area + 0.5 * ($previous + $value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous $value
+    }
+    set value [sample $times $values $last $to]
+    set area [expr {$area + 0.5 * ($previous + $value) * ($to - $previous_time)}]
+    return [expr {$area / ($to - $from)}]
+}
+
+# Figures of one transient as a dict: swing (Vpp), current (A), oxide
+# and vce (V), and for a live point frequency (Hz), deviation (ratio),
+# final (V) and startup (s). faults lists why the point is invalid.
+proc ::osc::measure {data {label point}} {
+    variable final_window
+    variable frequency_cycles
+    variable settle_cycles
+    variable dead_swing
+    variable settle_limit
+    variable lowest
+    variable highest
+    variable startup_level
+    variable peak_start
+
+    lassign $data times vd supply oxide_p oxide_n vce_p vce_n
+    set stop [lindex $times end]
+    set start [expr {$stop - $final_window}]
+    if {$start <= 0} {
+        error [format "%s: the record ends at %.3f ns, inside the %.1f ns final window" \
+            $label [expr {$stop * 1e9}] [expr {$final_window * 1e9}]]
+    }
+
+    # Final window
+    set high -Inf
+    set low Inf
+    foreach time $times value $vd {
+        if {$time >= $start} {
+            if {$value > $high} {
+                set high $value
+            }
+            if {$value < $low} {
+                set low $value
+            }
+        }
+    }
+    set result [dict create \
+        swing [expr {$high - $low}] \
+        current [average $times $supply $start $stop] \
+        oxide [peak $times [list $oxide_p $oxide_n] $peak_start 1] \
+        vce [peak $times [list $vce_p $vce_n] $peak_start] \
+        faults {}]
+
+    if {[dict get $result swing] < $dead_swing} {
+        dict lappend result faults [format "dead, swing %.1f mVpp under %.0f mVpp" \
+            [expr {[dict get $result swing] * 1e3}] [expr {$dead_swing * 1e3}]]
+        return $result
+    }
+
+    # Frequency over the last cycles
+    set crossings [crossings $times $vd]
+    set rising [lsearch -all -inline -index 2 $crossings 1]
+    set cycles [expr {[llength $rising] - 1}]
+    if {$cycles < $frequency_cycles || [llength $crossings] < 2 * $settle_cycles + 1} {
+        error "$label: only [expr {max($cycles, 0)}] cycles in the record, and the windows need $frequency_cycles"
+    }
+    set span [expr {[lindex $rising end 0] - [lindex $rising end-$frequency_cycles 0]}]
+    dict set result frequency [expr {$frequency_cycles / $span}]
+
+    # The supply current carries a large ripple at twice the frequency,
+    # so it is averaged over the whole cycles of the final window
+    set first [expr {[lsearch -sorted -real -index 0 -bisect $rising $start] + 1}]
+    if {$first < [llength $rising] - 1} {
+        dict set result current [average $times $supply [lindex $rising $first 0] [lindex $rising end 0]]
+    }
+
+    # Settled when every half-cycle peak of the last cycles lies within
+    # the limit of the final value, the mean of the last two peaks
+    set envelope [envelope $times $vd $crossings]
+    set final [expr {0.5 * ([lindex $envelope end 1] + [lindex $envelope end-1 1])}]
+    set deviation 0.0
+    foreach point [lrange $envelope end-[expr {2 * $settle_cycles - 1}] end] {
+        set deviation [expr {max($deviation, abs([lindex $point 1] / $final - 1.0))}]
+    }
+    dict set result final $final
+    dict set result deviation $deviation
+
+    # Start-up to the first envelope point at 90 % of final
+    set level [expr {$startup_level * $final}]
+    set previous ""
+    foreach point $envelope {
+        lassign $point time peak
+        if {$peak >= $level} {
+            if {$previous ne ""} {
+                lassign $previous before low
+                set time [expr {$before + ($level - $low) / ($peak - $low) * ($time - $before)}]
+            }
+            dict set result startup $time
+            break
+        }
+        set previous $point
+    }
+
+    if {$deviation > $settle_limit} {
+        dict lappend result faults [format "not settled, envelope %.2f %% from its final value over the last %d cycles" \
+            [expr {$deviation * 100}] $settle_cycles]
+    }
+
+    # A frequency window that reaches into start-up is read off a growing
+    # oscillation
+    set window_start [lindex $rising end-$frequency_cycles 0]
+    if {$window_start < [dict get $result startup]} {
+        dict lappend result faults [format "start-up ends at %.3f ns, after the last %d cycles begin at %.3f ns" \
+            [expr {[dict get $result startup] * 1e9}] $frequency_cycles [expr {$window_start * 1e9}]]
+    }
+    set frequency [dict get $result frequency]
+    if {$frequency < $lowest || $frequency > $highest} {
+        dict lappend result faults [format "frequency %.4f GHz outside %g to %g GHz" \
+            [expr {$frequency / 1e9}] [expr {$lowest / 1e9}] [expr {$highest / 1e9}]]
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------
+#  Figures over the points
+# ---------------------------------------------------------------------
+
+# Figures as name value pairs from a list of {vtune result} entries, or
+# the failing values when a point is invalid
+proc ::osc::figures {points} {
+    variable failing
+    variable band_low
+    variable band_high
+
+    if {[llength $points] == 0} {
+        error "no VTUNE point"
+    }
+    foreach point $points {
+        if {[llength [dict get [lindex $point 1] faults]]} {
+            return $failing
+        }
+    }
+
+    set frequencies {}
+    set currents {}
+    set swings {}
+    set startups {}
+    set oxides {}
+    set vces {}
+    foreach point $points {
+        set result [lindex $point 1]
+        lappend frequencies [expr {[dict get $result frequency] / 1e6}]
+        lappend currents [dict get $result current]
+        lappend swings [dict get $result swing]
+        lappend startups [dict get $result startup]
+        lappend oxides [dict get $result oxide]
+        lappend vces [dict get $result vce]
+    }
+    set fmin [tcl::mathfunc::min {*}$frequencies]
+    set fmax [tcl::mathfunc::max {*}$frequencies]
+    return [list \
+        cover_mhz  [format %.1f [expr {min($band_low - $fmin, $fmax - $band_high)}]] \
+        core_ma    [format %.4f [expr {[tcl::mathfunc::max {*}$currents] * 1e3}]] \
+        swing_mvpp [format %.1f [expr {[tcl::mathfunc::min {*}$swings] * 1e3}]] \
+        startup_ns [format %.3f [expr {[tcl::mathfunc::max {*}$startups] * 1e9}]] \
+        vox_peak_v [format %.4f [tcl::mathfunc::max {*}$oxides]] \
+        vce_peak_v [format %.4f [tcl::mathfunc::max {*}$vces]]]
+}
+
+# ---------------------------------------------------------------------
+#  Report
+# ---------------------------------------------------------------------
+
+# List of {vtune result} for the points of a run folder
+proc ::osc::analyse {folder} {
+    set points [read_points [file join $folder osc_points.txt]]
+    set path [file join $folder osc.dat]
+    set runs [read_data $path]
+
+    dict for {vtune data} $runs {
+        if {$vtune ni $points} {
+            error "$path: VTUNE $vtune is not a point of the run"
+        }
+    }
+    set result {}
+    foreach vtune $points {
+        if {![dict exists $runs $vtune]} {
+            error "$path: no rows for VTUNE $vtune"
+        }
+        lappend result [list $vtune [measure [dict get $runs $vtune] "VTUNE $vtune V"]]
+    }
+    return $result
+}
+
+proc ::osc::optional {result name format scale} {
+    if {![dict exists $result $name]} {
+        return -
+    }
+    return [format $format [expr {[dict get $result $name] * $scale}]]
+}
+
+# Table and figures of one run folder; nothing is printed until every
+# point is measured, so a failure never leaves a figure behind
+proc ::osc::report {folder} {
+    set points [analyse $folder]
+
+    set lines [list "osc over VTUNE" \
+        [format "  %7s %8s %10s %8s %10s %8s %8s %8s  %s" \
+            VTUNE/V f/GHz swing/mVpp settle/% startup/ns core/mA vox/V vce/V status]]
+    set faults {}
+    foreach point $points {
+        lassign $point vtune result
+        set status ok
+        if {[llength [dict get $result faults]]} {
+            set status invalid
+            foreach fault [dict get $result faults] {
+                lappend faults "VTUNE [format %.3f $vtune] V is invalid: $fault"
+            }
+        }
+        lappend lines [format "  %7.3f %8s %10.1f %8s %10s %8.4f %8.4f %8.4f  %s" $vtune \
+            [optional $result frequency %.4f 1e-9] \
+            [expr {[dict get $result swing] * 1e3}] \
+            [optional $result deviation %.3f 100] \
+            [optional $result startup %.3f 1e9] \
+            [expr {[dict get $result current] * 1e3}] \
+            [dict get $result oxide] [dict get $result vce] $status]
+    }
+    if {[llength $faults]} {
+        lappend lines {*}$faults "every figure carries its failing value"
+    }
+
+    foreach {name value} [figures $points] {
+        lappend lines "$name = $value"
+    }
+    return [join $lines \n]
+}
+
+# ---------------------------------------------------------------------
+#  Main
+# ---------------------------------------------------------------------
+
+# Only a run as a script reads SIGNOFF_DIR, so tests can source the file
+# for its procedures
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+            error "SIGNOFF_DIR is not set"
+        }
+        ::osc::report $::env(SIGNOFF_DIR)
+    } result]} {
+        puts stderr "osc_post: $result"
+        exit 1
+    }
+    puts $result
+}
