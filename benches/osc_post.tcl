@@ -43,22 +43,10 @@ namespace eval ::osc {
 #  Data files
 # ---------------------------------------------------------------------
 
-proc ::osc::number {text what where} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-            || [catch {expr {double($text)}} value] || abs($value) == Inf} {
-        error "$where: $what is not a finite number: '$text'"
-    }
-    return $value
-}
+source [file join [file dirname [info script]] post.tcl]
 
-proc ::osc::slurp {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+namespace eval ::osc {
+    namespace import ::post::number ::post::slurp ::post::vertex
 }
 
 # VTUNE points of the run, in the deck's order
@@ -170,25 +158,6 @@ proc ::osc::crossings {times values} {
         set previous $value
     }
     return $result
-}
-
-# Vertex {x y} of the parabola through three points, with x taken about
-# the middle one
-proc ::osc::vertex {x1 y1 x2 y2 x3 y3} {
-    set u1 [expr {$x1 - $x2}]
-    set u3 [expr {$x3 - $x2}]
-    set d1 [expr {$y1 - $y2}]
-    set d3 [expr {$y3 - $y2}]
-    set a [expr {($d1 * $u3 - $d3 * $u1) / ($u1 * $u3 * ($u1 - $u3))}]
-    set b [expr {($u1 * $u1 * $d3 - $u3 * $u3 * $d1) / ($u1 * $u3 * ($u1 - $u3))}]
-    if {$a >= 0} {
-        return [list $x2 $y2]
-    }
-    set offset [expr {-$b / (2.0 * $a)}]
-    if {$offset < $u1 || $offset > $u3} {
-        return [list $x2 $y2]
-    }
-    return [list [expr {$x2 + $offset}] [expr {$y2 - $b * $b / (4.0 * $a)}]]
 }
 
 # Peak |value| of each half cycle as {time peak}, from the start of the
@@ -507,17 +476,4 @@ proc ::osc::report {folder} {
 #  Main
 # ---------------------------------------------------------------------
 
-# Only a run as a script reads SIGNOFF_DIR, so tests can source the file
-# for its procedures
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-            error "SIGNOFF_DIR is not set"
-        }
-        ::osc::report $::env(SIGNOFF_DIR)
-    } result]} {
-        puts stderr "osc_post: $result"
-        exit 1
-    }
-    puts $result
-}
+::post::main [info script] osc_post ::osc::report

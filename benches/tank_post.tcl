@@ -10,25 +10,17 @@ namespace eval ::tank {
 #  Data file
 # ---------------------------------------------------------------------
 
-proc ::tank::number {text what where} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-            || ![string is double -strict $text] || abs($text) == Inf} {
-        error "$where: $what is not a finite number: '$text'"
-    }
-    return [expr {double($text)}]
+source [file join [file dirname [info script]] post.tcl]
+
+namespace eval ::tank {
+    namespace import ::post::number ::post::slurp ::post::vertex
 }
 
 # tank.dat holds one row per frequency: frequency (Hz), VTUNE (V) and
 # |Z| (ohm), with the rows of one VTUNE point together. The result is a
 # dict of VTUNE to {frequencies magnitudes}, in file order.
 proc ::tank::read_data {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
+    set text [slurp $path]
     set sweeps [dict create]
     set current ""
     set row 0
@@ -81,21 +73,6 @@ proc ::tank::read_data {path} {
 # ---------------------------------------------------------------------
 #  Resonance
 # ---------------------------------------------------------------------
-
-# Vertex {x y} of the parabola through three points whose middle one is
-# the highest. x is taken about the middle point to keep the squares of
-# GHz frequencies well conditioned.
-proc ::tank::vertex {x1 y1 x2 y2 x3 y3} {
-    set u1 [expr {$x1 - $x2}]
-    set u3 [expr {$x3 - $x2}]
-    set d1 [expr {$y1 - $y2}]
-    set d3 [expr {$y3 - $y2}]
-    set det [expr {$u1 * $u3 * ($u1 - $u3)}]
-    set a [expr {($d1 * $u3 - $d3 * $u1) / $det}]
-    set b [expr {($u1 * $u1 * $d3 - $u3 * $u3 * $d1) / $det}]
-    set offset [expr {-$b / (2.0 * $a)}]
-    return [list [expr {$x2 + $offset}] [expr {$y2 - $b * $b / (4.0 * $a)}]]
-}
 
 # Frequency at which |Z| crosses level, walking from the peak at index
 # top in direction step (-1 or +1)
@@ -213,17 +190,4 @@ proc ::tank::report {folder} {
 #  Main
 # ---------------------------------------------------------------------
 
-# Only a run as a script reads SIGNOFF_DIR, so tests can source the file
-# for its procedures
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-            error "SIGNOFF_DIR is not set"
-        }
-        ::tank::report $::env(SIGNOFF_DIR)
-    } result]} {
-        puts stderr "tank_post: $result"
-        exit 1
-    }
-    puts $result
-}
+::post::main [info script] tank_post ::tank::report

@@ -30,8 +30,9 @@ that covers it. A row whose cover is not built yet says so.
        by a characterisation bench.
      - benches/varactor.sp, run by ``make study`` at tt, slow_hot and
        fast_cold: the S-Varicap row (sv) tunes 1.21 to 1.23, and the
-       chosen RF MOS bank 1.90 to 1.93 (doc/vco.rst section 2). spec:band
-       on the VCO is not built yet.
+       chosen RF MOS bank 1.89 to 1.93 (doc/vco.rst section 2). spec:band
+       holds on the VCO's schematic with 305.4 MHz of cover or more at
+       every corner (full sign-off run, doc/vco.rst section 5.1).
    * - 2
      - S-Varicap model aborts hot transients
      - high
@@ -40,8 +41,9 @@ that covers it. A row whose cover is not built yet says so.
      - The S-Varicap is not used with a biased well.
      - The varactor is an RF MOS bank, not the S-Varicap. The transient
        of benches/varactor.sp at slow_hot (125 C, VTUNE 1.2 V) completes
-       for every candidate and for the S-Varicap with its well on VSS.
-       The osc bench at slow_hot is not built yet.
+       for every candidate and for the S-Varicap with its well on VSS,
+       and the osc bench's 20 ns transients at slow_hot run through at
+       all three tuning points (doc/vco.rst section 5.1).
    * - 3
      - Own extraction inherits Magic's npn13G2 faults
      - high
@@ -93,7 +95,7 @@ that covers it. A row whose cover is not built yet says so.
        and osc-3.5 turns every figure into its failing value when one
        point is dead. The tail_starve fault halves the tail and is
        caught on swing while the VCO still oscillates (doc/vco.rst
-       section 6).
+       section 7).
    * - 7
      - Sizer time budget left out the din search
      - medium
@@ -160,8 +162,11 @@ Each is listed with its state in this release.
        lowest varactor Q, and reports the worst of each figure.
      - benches/osc.sp runs VTUNE 0, 0.4 and 1.2 V. The bank's Q is
        lowest at 0 V at tt and slow_hot and at 0.4 V at fast_cold
-       (doc/vco.rst section 2.4), and osc-3.1 and 3.2 hold the worst of
-       each figure over the points in both orders.
+       (varactor bench), and osc-3.1 and 3.2 hold the worst of each
+       figure over the points in both orders. The swing is least at
+       VTUNE 0 at every corner (doc/vco.rst section 5.1), and
+       tests/vco.test (vco-1.1 to 1.5) holds the osc and loop benches
+       at that point to hand calculations.
    * - 2.4
      - Varactor gate resistance missing from the simulated netlist
      - medium

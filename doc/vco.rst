@@ -6,11 +6,13 @@ LC VCO at 5 GHz
 ========
 
 The VCO is a cross-coupled npn13G2 pair whose collectors are fed from
-VDD through two tank_1n0 spirals, tuned by inversion-mode varactors
-built from the kit's RF MOS device and biased by an NMOS tail mirror
-from a 50 uA reference at IBIAS. It runs from 1.2 V and covers 4.8 to
-5.2 GHz at the three locked corners. This release holds the tuning plan
-of section 2. The core, its benches and its layout follow.
+VDD through two tank_1n0 spirals. The tank is tuned by inversion-mode
+varactors built from the kit's RF MOS device, and the pair is biased by
+an NMOS tail mirror from a 50 uA reference at IBIAS. It runs from 1.2 V
+and covers 4.8 to 5.2 GHz at the three locked corners. This release
+holds the VCO on the schematic. Its layout and extraction follow, and
+every figure below is a schematic figure with the planned tank wiring
+of section 4.
 
 The ports are listed below.
 
@@ -30,25 +32,85 @@ The ports are listed below.
    * - OUTP, OUTN
      - tank nodes
 
+The cells are listed below. The split is the one that the layout will
+keep, and neither the core nor the top cell holds an ideal element.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Netlist
+     - Contents
+   * - vco
+     - vco/vco.spice
+     - the core and two tank_1n0 spirals, OUTP and OUTN to VDD
+   * - vco_core
+     - vco/vco_core.spice
+     - npn13G2 pair, two varactor banks, varactor gate bias, fixed MIM,
+       tail mirror
+   * - varactor
+     - vco/varactor.spice
+     - one bank of 60 RF MOS fingers with its coupling MIM and bias
+       resistor, written by tools/varactor_netlist.tcl
+   * - tank_1n0
+     - vco/tank_1n0.spice
+     - the spiral of doc/spiral.md section 6, modelled by the pi
+       subcircuit that ``thesp pi`` writes
+
+The core's devices and their sizes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - Size
+     - Function
+   * - XQ1, XQ2
+     - npn13G2
+     - Nx=1, one emitter stripe
+     - cross-coupled pair
+   * - XVP, XVN
+     - varactor
+     - 60 fingers of sg13_lv_nmos rfmode=1, 8 by 0.13 um
+     - tuning, one bank per side
+   * - XRB1, XRB2
+     - rhigh
+     - 0.5 by 7.5 um and 0.5 by 17.5 um
+     - varactor gate bias VB at 0.7 VDD
+   * - XCB
+     - cap_cmim
+     - 20 by 20 um
+     - VB decoupling
+   * - XCF
+     - cap_cmim
+     - 8.6 by 8.6 um (112 fF)
+     - fixed tank capacitance across OUTP and OUTN
+   * - XMR
+     - sg13_lv_nmos
+     - 14 by 0.5 um, 2 gate fingers
+     - mirror reference
+   * - XMT1 to XMT16
+     - sg13_lv_nmos
+     - 16 copies of XMR
+     - tail, 0.8 mA
+
 2 Tuning
 ========
 
-Each side of the tank holds one varactor bank (cell ``varactor``,
-vco/varactor.spice, written by tools/varactor_netlist.tcl). The bank is
-60 fingers of the thin-oxide RF MOS device (sg13_lv_rf_nmos, that is
-sg13_lv_nmos with rfmode=1), each 8 um wide and 0.13 um long and drawn
-and simulated as one instance. Source and drain sit on VTUNE and the
-bulk on VSS. The gates are AC coupled to the tank node through a 70 um
-square cap_cmim (7.36 pF) and held at VB, three quarters of VDD, through
-an rhigh resistor of 0.5 by 7.5 um. A 10.3 um square cap_cmim (161 fF)
-across OUTP and OUTN sets the fixed capacitance.
+Each side of the tank holds one varactor bank. The bank is 60 fingers
+of the thin-oxide RF MOS device (sg13_lv_rf_nmos, that is sg13_lv_nmos
+with rfmode=1), each 8 um wide and 0.13 um long and drawn and simulated
+as one instance. Source and drain sit on VTUNE and the bulk on VSS. The
+gates are AC coupled to the tank node through a 70 um square cap_cmim
+(7.36 pF) and held at VB, 0.7 VDD, through an rhigh resistor of 0.5 by
+7.5 um.
 
-The figures of this section come from ``make study``, which runs
-benches/varactor.sp and benches/tank.sp on the schematics with
-``signoff sim`` at tt, slow_hot and fast_cold. The tank bench runs on
-vco/tank_plan.spice, which holds the spirals, both banks, the bias
-divider and the fixed MIM, and stands for the npn13G2 pair and the
-wiring with an estimated 55 fF on each side.
+The figures of this section come from ``make study`` of this release,
+which runs benches/varactor.sp, benches/tank.sp and benches/loop.sp on
+the schematics with ``signoff sim`` at tt, slow_hot and fast_cold into
+build/study. The tank and loop benches run on the cell vco with its
+planned wiring.
 
 2.1 Choice of device
 --------------------
@@ -144,14 +206,12 @@ reverse biased here.
 At 0.13 um the RF form's loss is mostly gate resistance, so Q falls as
 the finger widens (section 2.2) while the capacitance per finger
 rises. Every finger is one instance in every simulation, and the osc
-bench of the next issue runs the bank at three corners, eight mismatch
-samples and several tuning points in CI, so the finger count is held
-to about 60 per side. The 8 um finger is the narrowest that gives the
-bank its capacitance range within that count, at Q 27 to 30. Each RF
-finger adds to the run time of every transient, and if the osc bench
-cannot meet the CI budget with 120 fingers, the count is the first
-thing to give, at the cost of the margin case at the end of section
-2.4.
+bench runs both banks at three corners, eight mismatch samples and
+three tuning points in every sign-off run, so the finger count is held
+to 60 per side. The 8 um finger is the narrowest that gives the bank
+its capacitance range within that count, at Q 27 to 30. With 120
+fingers in the VCO the spec item of the full sign-off run of this
+release took 275 s.
 
 2.2 Gate resistance
 -------------------
@@ -181,10 +241,11 @@ model's Q.
 2.3 Gate-oxide voltage
 ----------------------
 
-The peak voltage across the gate oxide was read from a 2 ns transient
-with a 0.25 V sine at 5 GHz on the tank node (1.0 Vpp differential,
-above the swing the tail is planned for), at VTUNE 0 and 1.2 V. The
-figures are listed below against each device's voltage class.
+The varactor bench reads the peak voltage across the gate oxide from a
+2 ns transient with a 0.25 V sine at 5 GHz on the tank node (1.0 Vpp
+differential), at VTUNE 0 and 1.2 V. The figures are listed below
+against each device's voltage class. The last row is the osc bench's
+peak in oscillation (section 5.1), worst over its tuning points.
 
 .. list-table::
    :header-rows: 1
@@ -204,118 +265,647 @@ figures are listed below against each device's voltage class.
      - 1.45
      - 1.39
      - 1.51
-   * - bank, AC coupled, gates at 0.75 VDD
+   * - bank, AC coupled, gates at 0.7 VDD
      - 1.2
-     - 1.120
-     - 1.079
-     - 1.161
+     - 1.061
+     - 1.023
+     - 1.098
    * - S-Varicap, gate biased from VTUNE
      - 3.3
      - 1.442
      - 1.443
      - 1.441
+   * - bank in the VCO, osc bench
+     - 1.2
+     - 1.034
+     - 0.935
+     - 1.146
 
 A thin-oxide gate on the tank node would see VDD plus the swing, up to
-1.51 V, so the bank's gates are AC coupled and biased at three quarters
-of VDD, as the plan allows. The bank then stays within 1.2 V up to about
-0.29 V of swing per side at fast_cold. The transient at slow_hot with
-VTUNE at 1.2 V runs through on every candidate and on the bank.
+1.51 V, so the bank's gates are AC coupled and biased at 0.7 VDD. The
+oxide then sees VB less VTUNE at rest and the swing of one side on top.
+The largest peak in oscillation is 1.146 V at fast_cold and VTUNE 0,
+where the swing is largest (1240 mVpp), which leaves 4.5 % to the
+1.2 V class. The transient at slow_hot with VTUNE at 1.2 V runs through
+on every candidate and on the bank.
 
-2.4 Capacitance and band
-------------------------
+2.4 Band
+--------
 
-The bank gives the capacitance range below (benches/varactor.sp, bank
-row), with its lowest Q and the VTUNE where it falls.
+The band edges of the VCO are listed below. The tank columns are the
+zero of the differential susceptance with the tail off (loop bench),
+the osc columns the oscillation frequency of the full sign-off run of
+this release (section 5.1).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Cmax (fF)
-     - Cmin (fF)
-     - Ratio
-     - Q min
-     - at VTUNE (V)
+     - Tank, VTUNE 0 (GHz)
+     - osc fmin (GHz)
+     - Tank, VTUNE 1.2 V (GHz)
+     - osc fmax (GHz)
+     - cover_mhz
    * - tt
-     - 858.85
-     - 447.31
-     - 1.920
-     - 28.77
-     - 0.0
+     - 4.4412
+     - 4.4931
+     - 5.5340
+     - 5.5937
+     - 306.9
    * - slow_hot
-     - 819.00
-     - 431.59
-     - 1.898
-     - 29.67
-     - 0.0
+     - 4.4632
+     - 4.4946
+     - 5.4868
+     - 5.5464
+     - 305.4
    * - fast_cold
-     - 894.14
-     - 463.13
-     - 1.931
-     - 27.60
+     - 4.4212
+     - 4.4812
+     - 5.5737
+     - 5.5877
+     - 318.8
+
+The oscillation runs 0.3 to 1.3 % above the tank's small-signal
+resonance, because the large swing moves the varactors off their
+small-signal capacitance and the off pair adds less than the switching
+pair's mean. The low edge has 305 MHz of cover at every corner, the
+high edge 346 MHz or more.
+
+The spiral's inductance is uncertain by more than this margin
+(architecture section 6.2). Scaled by the square root of the side's
+inductance, with the 123.2 pH of planned wiring held (section 4), the
+highest fmin rises from 4.4946 GHz to 4.602 GHz with the spiral at the
+Greenhouse estimate (5.2 % below Mohan) and to 4.709 GHz with it 10 %
+below Mohan, so the low edge holds in both. A lower L raises fmax, on
+the safe side. These two figures are scaled by hand and not simulated.
+The crossing that runs the osc bench with L 10 % low is
+thesp:crossings in signoff/pending.
+
+3 Bias and sizes
+================
+
+3.1 Tail mirror
+---------------
+
+The tail is 16 copies of the reference device XMR, so the mirror ratio
+is set by count and the copies can be drawn as one matched array. Each
+device is 14 um wide in two gate fingers at 0.5 um, long enough to hold
+the output resistance and the matching of a mirror at 50 uA per copy.
+The 0.8 mA tail is set by the swing that the worst tank needs. At
+slow_hot and VTUNE 0 the tank's parallel resistance is 560 ohm (tank
+bench), and the current-limited estimate (4/pi) I R gives 570 mVpp
+against the 400 mVpp row.
+
+The emitter node sits one Vbe below the bases, which rest at VDD. At
+1.14 V and -40 C with the slow process (the corner of least headroom,
+architecture section 6.3) Vbe of an npn13G2 at 0.4 mA rises to about
+0.9 V, so the tail sees about 0.24 V across it. The bias bench gives
+the figures below for the operating point at VTUNE 0. The last row is
+the slow_hot corner at -40 C (``signoff sim ... bias --corner slow_hot
+--at temp=-40``), the crossing of least headroom.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - V(TAIL) (V)
+     - Vdsat of a tail copy (V)
+     - Headroom (V)
+     - Tail current (mA)
+     - VB (V)
+   * - tt
+     - 1.20
+     - 0.3632
+     - 0.1455
+     - 0.2177
+     - 0.8066
+     - 0.8381
+   * - slow_hot
+     - 1.14
+     - 0.3765
+     - 0.1860
+     - 0.1905
+     - 0.8132
+     - 0.7966
+   * - fast_cold
+     - 1.26
+     - 0.3760
+     - 0.1200
+     - 0.2560
+     - 0.8238
+     - 0.8792
+   * - ss, 1.14 V, -40 C
+     - 1.14
+     - 0.2441
+     - 0.1175
+     - 0.1266
+     - 0.6901
+     - 0.7966
+
+The tail stays in saturation with 0.127 V to spare at the crossing,
+where its Vds of 0.244 V against the reference's 0.429 V costs 14 % of
+the tail current. The osc bench has not run at this crossing yet
+(section 8).
+
+3.2 HBT pair
+------------
+
+Each side is one npn13G2 with Nx=1, the kit's smallest device. It
+carries half the tail, 0.4 mA at rest and up to 0.8 mA when the pair
+switches, a third of the model card's high-injection knee (ikf
+2.25 mA at Nx=1). The card gives NF 1.018 and an emitter resistance of
+7.13 ohm times 4/Nx, 28.5 ohm, which matters at this current: gm at
+0.4 mA and 27 C is 15.2 mS, and degenerated by RE it is
+gm/(1 + gm RE) = 10.6 mS. A larger device would add capacitance to a
+tank whose high edge has 346 MHz of cover, and would lower the current
+density without raising the degenerated gm by much.
+
+The osc bench prints the peak Vce of the pair beside its figures. It
+is 0.949 V at tt, 0.865 V at slow_hot and 1.022 V at fast_cold (section
+5.1), with the bases DC coupled to the opposite collectors, so no
+junction is driven far into forward bias.
+
+3.3 Loop gain
+-------------
+
+The small-signal loop gain is (gm/2)/G, with gm the degenerated gm of
+one device and G the tank's differential conductance at resonance. The
+loop bench measures both: G with the tail off, and the net conductance
+with it on, whose difference is the pair's -gm/2. The table below sets
+it beside the hand figure at VTUNE 0, where G is largest and the gain
+least.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G, tail off (mS)
+     - gm/2, loop bench (mS)
+     - gm/2, hand (mS)
+     - Loop gain, bench
+     - Loop gain, hand
+   * - tt
+     - 1.398
+     - 4.795
+     - 5.300
+     - 3.43
+     - 3.79
+   * - slow_hot
+     - 1.786
+     - 3.706
+     - 4.37
+     - 2.07
+     - 2.45
+   * - fast_cold
+     - 1.123
+     - 6.241
+     - 6.40
+     - 5.56
+     - 5.70
+
+The hand figure takes gm at half the bias bench's tail current, NF
+1.018 and RE 28.5 ohm at every temperature. At slow_hot it is 15 % above
+the bench, because the emitter and base resistances rise with
+temperature and the pair's own input conductance loads the tank. The
+least loop gain is 2.07 at slow_hot and VTUNE 0, and the pair starts
+there in 6.1 ns (section 5.1). tests/vco.test (vco-1.5) holds the bench
+to the hand figure at tt within 20 %.
+
+3.4 Capacitance budget
+----------------------
+
+Each side's total capacitance at the tank's resonance is
+1/(omega^2 L), with L = 1.1146 nH, the spiral's series inductance with
+its half of the planned wiring. The table below splits it at each end
+of the band and each corner into the bank (varactor bench, bank row at
+VTUNE 0 and 1.2 V), twice the fixed MIM across the tank (the kit's
+cmim area and fringe terms at the corner), the spiral's own shunt
+branch at its port (C0 and Cox with the corner's substrate branch, at
+f0) and the rest, which is the pair biased off, the bias network and
+the tail. The last column is the capacitance that the osc bench's
+frequency gives in oscillation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VTUNE
+     - Total (fF)
+     - Bank (fF)
+     - Fixed MIM (fF)
+     - Spiral (fF)
+     - Rest (fF)
+     - In oscillation (fF)
+   * - tt, 0
+     - 1152.2
+     - 851.0
+     - 224.6
+     - 62.2
+     - 14.3
+     - 1125.7
+   * - tt, 1.2 V
+     - 742.1
+     - 444.3
+     - 224.6
+     - 60.7
+     - 12.4
+     - 726.3
+   * - slow_hot, 0
+     - 1140.8
+     - 809.3
+     - 246.8
+     - 65.2
+     - 19.5
+     - 1125.0
+   * - slow_hot, 1.2 V
+     - 754.9
+     - 429.4
+     - 246.8
+     - 62.9
+     - 15.8
+     - 738.7
+   * - fast_cold, 0
+     - 1162.6
+     - 888.3
+     - 202.4
+     - 60.7
+     - 11.2
+     - 1131.7
+   * - fast_cold, 1.2 V
+     - 731.5
+     - 459.3
+     - 202.4
+     - 59.6
+     - 10.2
+     - 727.9
+
+At this L the low edge needs at least 986.4 fF per side at 4.8 GHz and
+the high edge at most 840.4 fF at 5.2 GHz. In oscillation the largest
+capacitance at the low end is 1125.0 fF at slow_hot, 14 % above the
+need, and the smallest at the high end is 738.7 fF at slow_hot, which
+leaves 101.7 fF per side for the drawn wiring, the extraction of the
+core and the capacitance of the spirals' leads before fmax reaches
+5.2 GHz. The fixed MIM was cut from the 161 fF of the tuning plan to
+112 fF to make that room once the planned wiring's inductance was
+added.
+
+3.5 Gate resistance
+-------------------
+
+The varactor's gate resistance comes from two places, as section 2.2
+sets out. The RF form of the device holds the poly, contacts and gate
+of every finger (69 ohm per finger, 1.15 ohm for the bank), and every
+bench simulates the bank finger by finger in that form, so the
+schematic carries no resistor for it. The extraction of the drawn bank
+adds the metal and vias from the coupling MIM to the gate contacts,
+and nothing for the fingers themselves.
+
+4 Tank wiring
+=============
+
+The differential tank current also runs through the output leads and
+the VDD link between the spirals. Until the VCO is drawn, these wires
+are planned in vco/wires.txt: both spirals mirrored about the core with
+100 um between their IND regions, 20 um wide TopMetal2 leads of 50 um
+from the core to each LA, and a link of 268 um with its two drops
+joining the LB leads to VDD, 418 um of wire in all. ``thesp pi`` reads
+the file, sums the partial self and mutual inductance of its segments
+by the Greenhouse method and adds half of the loop to each spiral's
+series branch. The figures below are from the model that ``make``
+writes (build/thesp/tank_1n0_pi.lib).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Loop
+     - Per spiral
+   * - Inductance
+     - 246.3 pH
+     - 123.2 pH
+   * - Resistance at 5 GHz
+     - 0.5915 ohm
+     - 0.2958 ohm
+   * - Resistance at DC
+     - 0.2299 ohm
+     - 0.1150 ohm
+
+The wiring adds 12.4 % to the spiral's 0.991 nH. The planned wires
+carry their whole resistance at 5 GHz in the model. Once Magic extracts
+the drawn wires with their DC resistance, the model takes only the
+skin-effect excess over DC (design review finding 11), so the
+resistance is held once. The wires' capacitance is not in the model.
+It comes with the extraction of the drawn top cell, and section 3.4
+gives the room that the high band edge leaves for it.
+
+5 Oscillation
+=============
+
+The osc bench (benches/osc.sp) starts each transient from the DC
+operating point with the supply on, seeds it with 30 aC moved from OUTN
+to OUTP in the first picosecond (about 60 uV across the tank, the
+thermal amplitude), and runs 20 ns at a 2 ps step at VTUNE 0, 0.4 and
+1.2 V. The bank's Q is lowest at VTUNE 0 at tt and slow_hot and at
+0.4 V at fast_cold (varactor bench), so both lie among the points.
+benches/osc_post.tcl measures every point and prints each figure as the
+worst over the points. A point that is dead (under 50 mVpp), still
+growing (envelope more than 2 % from its final value over the last 20
+cycles) or outside 3 to 8 GHz turns every figure into a failing value
+and prints no frequency.
+
+5.1 Corners
+-----------
+
+The table below gives each point at the three corners, from the full
+sign-off run of this release (build/signoff/vco/spec/osc). Every point
+settled within 0.04 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VTUNE (V)
+     - f (GHz)
+     - Swing (mVpp)
+     - Start-up (ns)
+     - Supply (mA)
+     - Vox peak (V)
+     - Vce peak (V)
+   * - tt
+     - 0
+     - 4.4931
+     - 896.7
+     - 4.334
+     - 0.9311
+     - 1.0338
+     - 0.9047
+   * - tt
      - 0.4
+     - 5.0950
+     - 1196.0
+     - 3.331
+     - 0.9537
+     - 0.6810
+     - 0.9110
+   * - tt
+     - 1.2
+     - 5.5937
+     - 1557.9
+     - 2.840
+     - 0.9836
+     - 0.7612
+     - 0.9494
+   * - slow_hot
+     - 0
+     - 4.4946
+     - 629.1
+     - 6.147
+     - 0.9068
+     - 0.9353
+     - 0.8330
+   * - slow_hot
+     - 0.4
+     - 5.1812
+     - 878.2
+     - 3.989
+     - 0.9241
+     - 0.5825
+     - 0.8437
+   * - slow_hot
+     - 1.2
+     - 5.5464
+     - 1083.7
+     - 3.621
+     - 0.9397
+     - 0.6849
+     - 0.8645
+   * - fast_cold
+     - 0
+     - 4.4812
+     - 1240.1
+     - 3.763
+     - 0.9914
+     - 1.1462
+     - 0.9476
+   * - fast_cold
+     - 0.4
+     - 4.9661
+     - 1558.9
+     - 3.311
+     - 1.0129
+     - 0.7823
+     - 0.9510
+   * - fast_cold
+     - 1.2
+     - 5.5877
+     - 1871.9
+     - 2.215
+     - 1.0392
+     - 0.7880
+     - 1.0218
 
-Beside the bank, each side carries the spiral's own shunt capacitance,
-the estimated 55 fF of the npn13G2 pair and the wiring, and twice the
-161 fF MIM across the tank. The MIM follows the capacitor corner (plus
-10 % at slow_hot, minus 10 % at fast_cold), so it helps one band edge
-and costs the other at every corner. The finger count and the MIM were
-set together so that, at every corner, the low edge holds with 2 %
-margin with L 10 % below the Mohan value and the high edge holds with
-2 % margin at L = 0.991 nH (the sized spiral, doc/spiral.md section
-6.1). At 0.991 nH each side then needs at least 1.155 pF at 4.704 GHz
-and at most 0.908 pF at 5.304 GHz, and at 0.892 nH at least 1.283 pF.
+The rows of the specification, each the worst over the points, are
+listed below with their limits.
 
-The tank bench reads the resonance of the planned tank directly, with
-the tail off. The range at each corner is given below.
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_hot
+     - fast_cold
+   * - band, cover_mhz
+     - at least 0 MHz
+     - 306.9
+     - 305.4
+     - 318.8
+   * - core_current, core_ma
+     - at most 3.0 mA
+     - 0.9836
+     - 0.9397
+     - 1.0392
+   * - swing, swing_mvpp
+     - at least 400 mVpp
+     - 896.7
+     - 629.1
+     - 1240.1
+   * - startup, startup_ns
+     - at most 50 ns
+     - 4.334
+     - 6.147
+     - 3.763
+   * - tank_q, q
+     - at least 8
+     - 12.64
+     - 9.34
+     - 14.59
+
+The swing is least at VTUNE 0 at every corner, where the bank is
+largest and its Q lowest, and the tank's parallel resistance is least.
+The supply current is the tail, the 50 uA reference (IBIAS is drawn
+from VDD in the bench) and the 16 uA of the VB divider. It rises with
+VTUNE because the emitter node rides up with the swing and the tail
+copies see more Vds.
+
+5.2 Mismatch
+------------
+
+The rows core_current and swing hold over the eight locked mismatch
+samples at tt. The table below gives each sample's worst over the
+points, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - core_ma
+     - swing_mvpp
+     - cover_mhz
+     - startup_ns
+   * - 1
+     - 0.9916
+     - 905.7
+     - 308.0
+     - 4.465
+   * - 2
+     - 0.9933
+     - 908.1
+     - 306.8
+     - 4.389
+   * - 3
+     - 0.9678
+     - 880.9
+     - 305.5
+     - 4.671
+   * - 4
+     - 0.9706
+     - 880.2
+     - 314.2
+     - 4.318
+   * - 5
+     - 0.9555
+     - 867.5
+     - 307.4
+     - 4.479
+   * - 6
+     - 0.9850
+     - 897.0
+     - 310.8
+     - 4.183
+   * - 7
+     - 0.9871
+     - 903.3
+     - 301.7
+     - 4.445
+   * - 8
+     - 0.9960
+     - 911.2
+     - 305.7
+     - 4.242
+
+The spread of the mirror moves the current by 4 % and the swing by 5 %,
+and the worst sample keeps 867.5 mVpp against the 400 mVpp row. The
+samples also move the band's cover by up to 5 MHz.
+
+5.3 Against hand calculations
+-----------------------------
+
+tests/vco.test runs the osc bench at tt and VTUNE 0 alone, with the
+tank's admittance and the loop bench at the same point, and holds each
+kind of figure to a hand calculation, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Figure
+     - Simulated
+     - Hand
+     - Bound
+   * - vco-1.1
+     - frequency against the tank's resonance 1/(2 pi sqrt(L C))
+     - 4.4931 GHz
+     - 4.4412 GHz
+     - 5 %
+   * - vco-1.2
+     - supply current against 17 IBIAS and the divider
+     - 0.9311 mA
+     - 0.8662 mA
+     - 10 %
+   * - vco-1.3
+     - swing against (4/pi) I R, I the run's tail current (0.8649 mA),
+       R the tank's 715.1 ohm
+     - 896.7 mVpp
+     - 787.5 mVpp
+     - 30 %
+   * - vco-1.4
+     - start-up against growth at (gm/2 - G)/(dB/domega) to the
+       limiting amplitude, then settling at G/(dB/domega)
+     - 4.334 ns
+     - 3.825 ns
+     - 30 %
+   * - vco-1.5
+     - the pair's gm/2 against the degenerated gm at half the tail
+     - 4.795 mS
+     - 5.300 mS
+     - 20 %
+
+A factor of 2 in L or C moves the frequency by 41 %, and one in the
+current, the resistance or the growth rate moves the other figures by
+50 % or more, so each bound catches it. The swing reads 14 % above the
+square-wave estimate, because the tail's capacitance lets current
+pulses through at twice the frequency that raise the fundamental.
+
+5.4 Time step
+-------------
+
+The bench steps at 2 ps. A run of the same bench at 1 ps
+(``tran 1p 20n 0 1p``, ``signoff sim`` at the three corners) read fmin
+0.8 to 0.9 MHz and fmax 1.6 to 14.3 MHz above the 2 ps run, as listed
+below. Swing, current and start-up at the worst points moved by 0.2 %
+or less.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - fmin, VTUNE 0 (GHz)
-     - fmax, VTUNE 1.2 V (GHz)
-     - Margin below 4.8 GHz
-     - Margin above 5.2 GHz
+     - fmin, 2 ps (GHz)
+     - fmin, 1 ps (GHz)
+     - fmax, 2 ps (GHz)
+     - fmax, 1 ps (GHz)
    * - tt
-     - 4.437
-     - 5.375
-     - 7.6 %
-     - 3.4 %
+     - 4.4931
+     - 4.4940
+     - 5.5937
+     - 5.5969
    * - slow_hot
-     - 4.446
-     - 5.320
-     - 7.4 %
-     - 2.3 %
+     - 4.4946
+     - 4.4954
+     - 5.5464
+     - 5.5480
    * - fast_cold
-     - 4.433
-     - 5.428
-     - 7.6 %
-     - 4.4 %
+     - 4.4812
+     - 4.4821
+     - 5.5877
+     - 5.6020
 
-Taken as capacitance per side at L = 0.991 nH, the largest total
-capacitance at slow_hot is 1.293 pF and the smallest at fast_cold is
-0.867 pF, a ratio of 1.490 against the 1.174 that 4.8 to 5.2 GHz needs
-and the 1.271 that it needs with 2 % margin on each edge.
+The 2 ps step reads fmax low, on the safe side of the high edge's
+346 MHz of cover, and fmin 0.9 MHz low against 305 MHz of cover at the
+low edge.
 
-With L at the Greenhouse estimate (5.2 % below Mohan, doc/spiral.md
-section 6.3) fmin rises to 4.568 GHz at most, and with L 10 % below
-Mohan to 4.687 GHz, so the low edge holds in both. The high edge at
-slow_hot has the least margin, 2.3 %, and the capacitance of the
-oscillating npn13G2 pair and of the drawn wiring will eat into it. The
-fixed MIM is the first thing to trade once the osc bench and the
-extracted layout move the edges.
+6 Tank Q
+========
 
-2.5 Tank Q
-----------
-
-The tank bench gives Q as f0 over the 3 dB bandwidth of the
-differential impedance, at the VTUNE whose f0 lies nearest 5 GHz. The
-table below sets it beside the hand calculation 1/Q = 1/Q_L + 1/Q_C, in
-which Q_L is the spiral's Q (Y11 of the pi model with LB grounded, at
-f0 and the corner's parameters) and 1/Q_C is the bank's share of the
-side's capacitance, C_bank omega^2 L with L = 0.991 nH, over the bank's
-Q at the same VTUNE.
+The tank bench drives the vco cell with IBIAS at zero by a differential
+current and reads Q as f0 over the 3 dB bandwidth of the differential
+impedance, at the VTUNE whose f0 lies nearest 5 GHz (0.1 V steps). The
+table below gives that point and the lowest Q over the tuning range,
+from ``make study`` of this release, beside the hand calculation
+1/Q = 1/Q_L + 1/Q_C at the row's point. Q_L is the spiral's Q with its
+half of the wiring (Y11 of the pi model with LB grounded, at f0 and the
+corner's parameters), and 1/Q_C is the bank's C omega^2 L with
+L = 1.1146 nH over the bank's Q at the same VTUNE (varactor bench).
 
 .. list-table::
    :header-rows: 1
@@ -328,36 +918,127 @@ Q at the same VTUNE.
      - Bank C (fF), Q
      - Q, hand
      - Bench over hand
+     - Lowest Q (VTUNE)
    * - tt
      - 0.4
-     - 4.816
-     - 13.23
-     - 16.85
-     - 666.2, 30.2
-     - 12.60
+     - 5.1298
+     - 12.64
+     - 15.67
+     - 569.4, 34.4
+     - 12.05
      - 1.050
+     - 11.43 (0)
    * - slow_hot
-     - 0.4
-     - 4.960
-     - 10.61
-     - 12.00
-     - 568.4, 34.7
-     - 10.09
-     - 1.051
+     - 0.3
+     - 4.8607
+     - 9.34
+     - 10.79
+     - 639.9, 31.8
+     - 8.80
+     - 1.061
+     - 8.87 (0)
    * - fast_cold
-     - 0.5
-     - 4.990
-     - 16.89
-     - 24.29
-     - 626.8, 29.6
-     - 16.19
-     - 1.043
+     - 0.4
+     - 4.8102
+     - 14.59
+     - 21.76
+     - 713.3, 27.7
+     - 13.85
+     - 1.053
+     - 14.33 (0)
 
-The two agree within 5.1 %, inside the 10 % that the check allows. The
-lowest tank Q over the tuning range is 9.69 at slow_hot and VTUNE 0,
-where the bank is largest and its gate resistance costs most. The
-specification asks for 8 at 5 GHz, so slow_hot holds 33 % margin at the
-point that the tank bench measures and 21 % at the worst point, more
-than the 10 % below which a remedy would be named. Note that the bench
-steps VTUNE by 0.1 V, so its f0 lies up to 184 MHz from 5 GHz, where Q
-moves by about 5 % from one step to the next.
+The bench and the hand calculation agree within 6.1 %. The tank_q row
+reads 9.34 at slow_hot, 17 % above the specification's 8, and the
+lowest Q over the range is 8.87 at slow_hot and VTUNE 0, 11 % above it.
+The wiring costs Q through its 0.296 ohm per side at 5 GHz, against the
+spiral's 1.34 ohm.
+
+Both margins are above 10 %, but they are thin against the spiral's
+own uncertainty (architecture section 6.2). A larger footprint does not
+raise them: ``thesp size`` at 300 and at 350 um returns the same spiral
+as at 250 um, because the winner already sits at the widest track of
+the grid (30 um). The lever is the bank. At 0.13 um its loss is mostly
+gate resistance, so fingers of 4 um in place of 8 um raise the finger's
+Q from 28.3 to 47.3 at slow_hot (varactor bench). With the bank's Q
+raised by that ratio, the hand calculation above takes Q at the
+slow_hot row point from 8.80 to 9.50, at twice the finger
+count and so about twice the transient's run time. The second lever is
+the wiring, whose 0.296 ohm per side is 22 % of the spiral's 1.34 ohm.
+
+7 Planted faults
+================
+
+Each fault of the specification is a patch in tests/faults/ that
+signoff applies to a copy of the project in its faults item. The two
+circuit faults are listed below with what the full sign-off run of this
+release read under them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Row that must fail
+     - Reading under the fault
+   * - varactor_band
+     - every finger of both banks 12 um wide in place of 8 um
+     - band
+     - cover_mhz -202.8 at tt and -188.1 at fast_cold, fmax 4.997 and
+       5.012 GHz. At slow_hot VTUNE 0 is invalid and every figure fails
+   * - tail_starve
+     - eight of the sixteen tail copies removed, the tail halved
+     - swing
+     - swing_mvpp 374.9 to 391.3 over the eight tt samples, every point
+       oscillating and settled
+
+Both faults are caught by their rows (faults item, 3 of 3). Under
+varactor_band the band falls to 3.93 to 5.01 GHz. At slow_hot and
+VTUNE 0 the slower start-up (10.2 ns) ends after the last 50 cycles
+begin (7.1 ns), so that point is invalid and the corner prints failing
+values. The catch at tt and fast_cold comes from the band itself.
+
+The swing row runs on the eight mismatch samples at tt, so the
+tail_starve fault is read there. With the tail halved to 0.4 mA every
+point of every sample oscillates, settles within 0.08 % and reads 4.45
+to 5.59 GHz, and the worst swing of each sample, at VTUNE 0, lies
+between 374.9 and 391.3 mVpp. The catch therefore comes from the swing
+row, not from the validity rules.
+
+
+8 Open items
+============
+
+The items below are open in this release. Those that the specification
+holds stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+   * - Layout
+     - The VCO is not drawn. Every row holds on the schematic only, and
+       area is not measured.
+   * - Phase noise
+     - The pnoise bench is not built. The row is a stretch row and gates
+       nothing.
+   * - Crossings
+     - The osc bench has not run at the crossed corners, among them ss
+       at 1.14 V and -40 C, where the bias bench reads the least tail
+       headroom (0.127 V) and 14 % less tail current, nor with L 10 %
+       below Mohan (thesp:crossings).
+   * - Oxide margin
+     - The bank's peak oxide voltage reaches 1.146 V at fast_cold, 4.5 %
+       below the 1.2 V class. A larger swing after layout, or a
+       crossing with more supply, would take it closer.
+   * - Tank Q margin
+     - 11 % at slow_hot and VTUNE 0, against a spiral that may be 15 %
+       worse than modelled (section 6).
+   * - Wire capacitance
+     - Not in the schematic. The high band edge leaves 101.7 fF per side
+       for it (section 3.4).
+   * - Record length
+     - The 20 ns record leaves 2.7 ns between the end of start-up
+       (6.1 ns) and the start of the last 50 cycles at slow_hot and
+       VTUNE 0. A start-up slower by that much, after layout, would
+       make the point invalid, as it does under varactor_band.

@@ -154,6 +154,43 @@ proc admittance {} {
     return [dict create f0 $f0 g $g dbdw $dbdw]
 }
 
+# The loop bench at VTUNE 0 alone: the tank conductance with the tail
+# off, the net conductance with it on, and the loop gain
+proc loop {{points 0}} {
+    set folder [file join $::scratch loop-[join $points -]]
+    set deck [bench_deck loop.sp "loop bench at VTUNE $points" \
+        [list "foreach vtune_volts 0 0.4 1.2" "foreach vtune_volts $points"]]
+    if {![string match "*foreach vtune_volts $points\n*" $deck]} {
+        error "loop.sp: its tuning points are not the ones this test edits"
+    }
+    save [file join $folder run.sp] $deck
+    lassign [run $folder ngspice -b run.sp] status output
+    set lines [regexp -all -inline -line {^\s*g_tank (\S+) S, g_net (\S+) S, gm/2 seen (\S+) S, loop gain (\S+)\s*$} $output]
+    if {$status != 0 || [llength $lines] != 5 * [llength $points]
+            || ![regexp -line {^loop_gain = (\S+)\s*$} $output -> least]} {
+        error "loop run failed: $output"
+    }
+    set result [dict create least $least gains {}]
+    foreach {line g net seen gain} $lines {
+        foreach value [list $g $net $seen $gain] {
+            if {![string is double -strict $value]} {
+                error "loop run gave a figure that is not a number: $line"
+            }
+        }
+        if {[dict size $result] == 2} {
+            dict set result g $g
+            dict set result net $net
+            dict set result seen $seen
+            dict set result gain $gain
+        }
+        dict lappend result gains $gain
+    }
+    if {![string is double -strict $least]} {
+        error "loop run gave a least gain that is not a number: $least"
+    }
+    return $result
+}
+
 # ---------------------------------------------------------------------
 #  Hand calculation
 # ---------------------------------------------------------------------
@@ -200,7 +237,7 @@ proc startup_hand {tank tail} {
 # Both runs once, on first use; a failed run fails every case.
 proc figures {} {
     if {![info exists ::figures]} {
-        set ::figures [dict create tank [admittance] osc [oscillate]]
+        set ::figures [dict create tank [admittance] osc [oscillate] loop [loop]]
     }
     return $::figures
 }
@@ -264,6 +301,36 @@ test vco-1.4 {start-up within 30 % of the growth and limiting estimate} -body {
     report vco-1.4 [near $startup [dict get $estimate t] 0.30] [format "osc %.3f ns, hand %.3f ns, growth %.3g /s, gm %.2f mS" \
         [expr {$startup * 1e9}] [expr {[dict get $estimate t] * 1e9}] \
         [dict get $estimate sigma] [expr {[dict get $estimate gm] * 1e3}]]
+} -match glob -result {1 *}
+
+# The negative conductance that the pair adds at the tank's resonance
+# against half the degenerated gm at half the nominal tail current. A
+# factor of 2 in gm, or a gain taken as G over gm/2, falls far outside.
+test vco-1.5 {loop bench's gm/2 within 20 % of the degenerated pair} -body {
+    set loop [dict get [figures] loop]
+    dict with hand {}
+    set gm [expr {$copies * $ibias / 2.0 / ($nf * $vt)}]
+    set gm [expr {$gm / (1.0 + $gm * $re)}]
+    set seen [dict get $loop seen]
+    set gain [dict get $loop gain]
+    set expected [expr {$gm / 2.0 / [dict get $loop g]}]
+    set verdict [expr {[near $seen [expr {$gm / 2.0}] 0.20] && [near $gain $expected 0.20]
+        && [dict get $loop least] == $gain}]
+    report vco-1.5 $verdict [format "gm/2 %.3f mS, hand %.3f mS, loop gain %.3f, hand %.3f" \
+        [expr {$seen * 1e3}] [expr {$gm / 2.0 * 1e3}] $gain $expected]
+} -match glob -result {1 *}
+
+# The least gain over the points, with the least point first and last
+test vco-1.6 {loop bench's least gain in both orders of the points} -body {
+    set rising [loop {0 1.2}]
+    set falling [loop {1.2 0}]
+    lassign [dict get $rising gains] low high
+    set verdict [expr {$low < $high
+        && [dict get $rising least] == $low
+        && [dict get $falling least] == $low
+        && [lindex [dict get $falling gains] 1] == $low}]
+    report vco-1.6 $verdict [format "least %s with VTUNE 0 first, %s with it last; gain %s at 0 V, %s at 1.2 V" \
+        [dict get $rising least] [dict get $falling least] $low $high]
 } -match glob -result {1 *}
 
 file delete -force $scratch

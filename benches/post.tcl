@@ -1,0 +1,68 @@
+# =====================================================================
+#  post.tcl : shared helpers of the osc and tank scripts
+# =====================================================================
+
+namespace eval ::post {
+    namespace export number slurp vertex
+}
+
+proc ::post::number {text what where} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+            || [catch {expr {double($text)}} value] || abs($value) == Inf} {
+        error "$where: $what is not a finite number: '$text'"
+    }
+    return $value
+}
+
+proc ::post::slurp {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Vertex {x y} of the parabola through three points, with x taken about
+# the middle one to keep the squares of GHz frequencies well
+# conditioned. A parabola that opens upward, or whose vertex lies
+# outside the three points, gives the middle point.
+proc ::post::vertex {x1 y1 x2 y2 x3 y3} {
+    set u1 [expr {$x1 - $x2}]
+    set u3 [expr {$x3 - $x2}]
+    set d1 [expr {$y1 - $y2}]
+    set d3 [expr {$y3 - $y2}]
+    set det [expr {$u1 * $u3 * ($u1 - $u3)}]
+    set a [expr {($d1 * $u3 - $d3 * $u1) / $det}]
+    set b [expr {($u1 * $u1 * $d3 - $u3 * $u3 * $d1) / $det}]
+    if {$a >= 0} {
+        return [list $x2 $y2]
+    }
+    set offset [expr {-$b / (2.0 * $a)}]
+    if {$offset < $u1 || $offset > $u3} {
+        return [list $x2 $y2]
+    }
+    return [list [expr {$x2 + $offset}] [expr {$y2 - $b * $b / (4.0 * $a)}]]
+}
+
+# Entry of a post script: when script is the one that tclsh runs, the
+# command gets the run folder from SIGNOFF_DIR and its result is
+# printed. Any error goes to stderr under the script's name and exits 1,
+# so a failure never leaves a figure behind. A test that sources the
+# script gets its procedures only.
+proc ::post::main {script name command} {
+    if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize $script]} {
+        return
+    }
+    if {[catch {
+        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+            error "SIGNOFF_DIR is not set"
+        }
+        {*}$command $::env(SIGNOFF_DIR)
+    } result]} {
+        puts stderr "$name: $result"
+        exit 1
+    }
+    puts $result
+}

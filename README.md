@@ -11,14 +11,14 @@ The commands below build everything and run the project's tests from the reposit
 | `make` | builds every netlist and layout from source under build/ |
 | `make test` | runs the tcltest suites in tests/ (after `make`) |
 | `make signoff` | runs `signoff run signoff/vco.toml` on what `make` built |
-| `make study` | runs the varactor study and the tank bench with `signoff sim` at tt, slow_hot and fast_cold into build/study/ (not part of CI) |
+| `make study` | runs the varactor, tank, bias and loop benches with `signoff sim` at tt, slow_hot and fast_cold into build/study/, and the bias bench at slow_hot and -40 C into build/study/cross/ (not part of CI) |
 
 The Thesp command sizes a spiral and then works from its parameter file.
 
 | Command | Writes |
 |---|---|
 | `bin/thesp size [-L 1n] [-f 5G] [-footprint 250u] [-shape square] [-objective q\|area] [-q Q] [-name NAME] [-o DIR]` | a table of the best spirals for the target, and with -o, DIR/NAME.par of the winner; without flags it sizes the 5 GHz tank (1 nH, 250 um); -q of the area objective is held at the substrate resistivity of lowest Q |
-| `bin/thesp pi FILE [-o DIR]` | DIR/NAME_pi.lib, the inductor2 pi subcircuit, and DIR/NAME_extracted.spice, the spiral cell's own extraction (default DIR build/thesp) |
+| `bin/thesp pi FILE [-o DIR] [-wires WIRES]` | DIR/NAME_pi.lib, the inductor2 pi subcircuit, and DIR/NAME_extracted.spice, the spiral cell's own extraction (default DIR build/thesp); -wires adds half of the tank wiring listed in WIRES to the series branch |
 | `bin/thesp layout FILE [-o DIR]` | DIR/NAME.mag and DIR/NAME.gds, tiled in Magic with the kit's inductor markers (default DIR build/layout) |
 | `bin/thesp sweep FILE [-o DIR]` | DIR/NAME_q.dat, Q against frequency from 0.1 to 25 GHz (default DIR build/thesp) |
 | `bin/thesp paper TABLE [-o DIR] [-report FILE]` | one ngspice AC deck per structure and reading of the inductor paper's pi network under DIR, and the report of the paper check (default DIR build/paper) |
@@ -47,9 +47,15 @@ signoff/vco.limits.toml and the starting pending list are copies of the locked s
 
 The spiral cell tank_1n0 and a family of seven spirals at the edges of the drawing grid (doc/spiral.md section 5) are checked by the kit's KLayout DRC and LVS decks through signoff, which holds the leaf cells and the tiler clean. The project runs no DRC deck of its own. Magic cannot extract an inductor, so each cell's extracted netlist is written by `thesp pi`: the inductor2 instance with shunt=0, and the oxide and substrate branches of each port as plain numbers at the substrate resistivity that gives the lowest Q. The family's parameter files and schematics are in tests/cases/, and tests/family.test holds every spiral that `make` draws to a cell of signoff/vco.toml.
 
-The VCO's varactor bank (vco/varactor.spice, written by tools/varactor_netlist.tcl) and the planned tank that stands for the VCO until its core is drawn (vco/tank_plan.spice) are cells of signoff/vco.toml without a layout. Their benches, benches/varactor.sp and benches/tank.sp, feed no row and are run by `make study`. doc/vco.rst, the VCO datasheet, holds the tuning plan that they give.
+The VCO is held on the schematic until it is drawn. Its cells vco (vco/vco.spice), vco_core (vco/vco_core.spice) and varactor (vco/varactor.spice, written by tools/varactor_netlist.tcl) stand in signoff/vco.toml without a layout, and `make` builds the tank spiral's model with the planned tank wiring of vco/wires.txt (`thesp pi -wires`). The osc bench (benches/osc.sp, measured by benches/osc_post.tcl) gives the rows band, core_current, swing and startup, and the tank bench (benches/tank.sp, benches/tank_post.tcl) the row tank_q. signoff holds each on the schematic at tt, slow_hot and fast_cold, and core_current and swing over the eight locked mismatch samples. Each row stays in signoff/pending until the layout exists. The varactor, bias and loop benches feed no row and are run by `make study`. doc/vco.rst, the VCO datasheet, gives the circuit, its sizes and the figures of these runs, and tests/vco.test holds the osc and loop benches at one point to hand calculations.
 
-signoff/vco.toml also holds the planted faults that its faults item must catch. shorted_turn applies tests/faults/shorted_turn.patch, which makes the tiler bridge two turns, remakes the tank spiral and runs the geometry check on it, which must report a shorted turn.
+signoff/vco.toml also holds the planted faults that its faults item must catch, each a patch in tests/faults/ that signoff applies to a copy of the project. The table below lists them.
+
+| Fault | Patch | Must |
+|---|---|---|
+| shorted_turn | the tiler bridges two turns; the tank spiral is remade | make the geometry check report a shorted turn |
+| varactor_band | every varactor finger widened from 8 to 12 um | fail spec:band |
+| tail_starve | eight of the sixteen tail copies removed | fail spec:swing while the VCO still oscillates |
 
 ## 4 Continuous integration
 
