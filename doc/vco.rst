@@ -741,6 +741,15 @@ listed below with their limits.
      - 9.34
      - 14.59
 
+signoff judges core_current and swing, whose rows carry mismatch
+samples, on the eight tt samples alone (section 5.2), so their
+slow_hot and fast_cold figures above are printed by the same runs but
+not judged by it. tests/vco.test holds the worst of each at its worst
+corner to the row's locked limit instead: the swing at slow_hot and
+VTUNE 0 (vco-2.5, 629.1 mVpp) and the supply current at fast_cold and
+VTUNE 1.2 V (vco-2.6, 1.0392 mA). signoff/pending keeps this open as a
+tool row.
+
 The swing is least at VTUNE 0 at every corner, where the bank is
 largest and its Q lowest, and the tank's parallel resistance is least.
 The supply current is the tail, the 50 uA reference (IBIAS is drawn

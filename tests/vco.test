@@ -46,21 +46,58 @@ proc run {folder args} {
 #  Decks at tt
 # ---------------------------------------------------------------------
 
-# Model and corner lines of the tt corner, with the spiral's process
-# parameters taken from the locked corner table. The kit's OSDI models
-# are loaded in the control section, as the kit's spinit does.
-proc corner_lines {} {
+# Fields of one [[corner]] or [[spec]] table of the locked limits, as a
+# dict. Parameters stay as written; quoted strings lose their quotes.
+proc locked {kind name {path ""}} {
+    if {$path eq ""} {
+        set path [file join $::root signoff vco.limits.toml]
+    }
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set text [slurp $path]
+    foreach block [lrange [split [string map [list "\[\[$kind\]\]" \x01] $text] \x01] 1 end] {
+        set block [lindex [split [string map [list "\[" \x02] $block] \x02] 0]
+        set fields [dict create]
+        foreach line [split $block \n] {
+            set line [string trim [lindex [split $line #] 0]]
+            if {$line eq ""} {
+                continue
+            }
+            if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
+                error "$path: garbled line '$line' in a $kind table"
+            }
+            dict set fields $key [string trim $value \"]
+        }
+        if {[dict exists $fields name] && [dict get $fields name] eq $name} {
+            return $fields
+        }
+    }
+    error "$path: no $kind named $name"
+}
+
+# Model and corner lines of a locked corner, with the spiral's process
+# parameters from the same table. The kit's OSDI models are loaded in
+# the control section, as the kit's spinit does.
+proc corner_lines {{corner tt}} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set table [slurp [file join $::root signoff vco.limits.toml]]
-    if {![regexp {name\s*=\s*"tt"[^\[]*?params\s*=\s*\{([^\}]*)\}} $table -> params]} {
-        error "signoff/vco.limits.toml: no params of corner tt"
+    set fields [locked corner $corner]
+    foreach key {process vdd temp params} {
+        if {![dict exists $fields $key]} {
+            error "signoff/vco.limits.toml: corner $corner has no $key"
+        }
+    }
+    set sections [dict create mos mos_[dict get $fields process]]
+    foreach kind {res cap hbt} {
+        dict set sections $kind ${kind}_[expr {[dict exists $fields $kind] ? [dict get $fields $kind] : "typ"}]
     }
     set lines [list \
-        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
-        ".lib [file join $models cornerRES.lib] res_typ" \
-        ".lib [file join $models cornerCAP.lib] cap_typ" \
-        ".lib [file join $models cornerHBT.lib] hbt_typ" \
-        ".temp 27" ".param vdd=1.2"]
+        ".lib [file join $models cornerMOSlv.lib] [dict get $sections mos]" \
+        ".lib [file join $models cornerRES.lib] [dict get $sections res]" \
+        ".lib [file join $models cornerCAP.lib] [dict get $sections cap]" \
+        ".lib [file join $models cornerHBT.lib] [dict get $sections hbt]" \
+        ".temp [dict get $fields temp]" ".param vdd=[dict get $fields vdd]"]
+    set params [string trim [dict get $fields params] "{} "]
     foreach pair [split $params ,] {
         if {![regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $pair -> name value]} {
             error "signoff/vco.limits.toml: garbled parameter '$pair'"
@@ -85,13 +122,13 @@ proc osdi_lines {} {
 
 # Lines of a bench after its title, with the corner lines in front and
 # the OSDI models loaded first thing in its control section
-proc bench_deck {bench title edits} {
+proc bench_deck {bench title edits {corner tt}} {
     set lines [lrange [split [slurp [file join $::root benches $bench]] \n] 1 end]
     set text [string map $edits [join $lines \n]]
     if {![regsub {\nset num_threads=1\n} $text "\nset num_threads=1\n[join [osdi_lines] \n]\n" text]} {
         error "$bench: no 'set num_threads=1' line in its control section"
     }
-    return [join [list $title {*}[corner_lines] $text] \n]
+    return [join [list $title {*}[corner_lines $corner] $text] \n]
 }
 
 # ---------------------------------------------------------------------
@@ -99,11 +136,11 @@ proc bench_deck {bench title edits} {
 # ---------------------------------------------------------------------
 
 # The osc bench at VTUNE 0 alone, measured by its own post script
-proc oscillate {} {
-    set folder [file join $::scratch osc]
-    set deck [bench_deck osc.sp "osc bench at VTUNE 0" \
-        [list "set points = ( 0 0.4 1.2 )" "set points = ( 0 )"]]
-    if {![string match "*set points = ( 0 )*" $deck]} {
+proc oscillate {{corner tt} {vtune 0}} {
+    set folder [file join $::scratch osc-$corner-$vtune]
+    set deck [bench_deck osc.sp "osc bench at $corner, VTUNE $vtune" \
+        [list "set points = ( 0 0.4 1.2 )" "set points = ( $vtune )"] $corner]
+    if {![string match "*set points = ( $vtune )*" $deck]} {
         error "osc.sp: its tuning points are not the ones this test edits"
     }
     save [file join $folder run.sp] $deck
@@ -112,7 +149,11 @@ proc oscillate {} {
         error "osc run failed: $output"
     }
     set points [::osc::analyse $folder]
-    return [lindex $points 0 1]
+    set result [lindex $points 0 1]
+    if {[llength [dict get $result faults]]} {
+        error "osc at $corner, VTUNE $vtune is invalid: [join [dict get $result faults] {; }]"
+    }
+    return $result
 }
 
 # Differential tank admittance at its resonance with the tail off: the
@@ -331,6 +372,71 @@ test vco-1.6 {loop bench's least gain in both orders of the points} -body {
         && [lindex [dict get $falling gains] 1] == $low}]
     report vco-1.6 $verdict [format "least %s with VTUNE 0 first, %s with it last; gain %s at 0 V, %s at 1.2 V" \
         [dict get $rising least] [dict get $falling least] $low $high]
+} -match glob -result {1 *}
+
+# ---------------------------------------------------------------------
+#  Rows with samples at the other corners
+# ---------------------------------------------------------------------
+
+# signoff judges core_current and swing, whose rows carry mismatch
+# samples, on the tt samples alone. These cases hold the worst point of
+# each at the corner where it is worst (doc/vco.rst section 5.1) to the
+# row's locked limit: the swing at slow_hot and VTUNE 0, the current at
+# fast_cold and VTUNE 1.2 V.
+
+# Verdict of a value against the min and max of a locked row
+proc holds {row value} {
+    set fields [locked spec $row]
+    if {![dict exists $fields min] && ![dict exists $fields max]} {
+        error "signoff/vco.limits.toml: row $row has no limit"
+    }
+    foreach key {min max} {
+        if {[dict exists $fields $key] && ![string is double -strict [dict get $fields $key]]} {
+            error "signoff/vco.limits.toml: row $row has a $key that is no number"
+        }
+    }
+    set value [::post::number $value value $row]
+    expr {(![dict exists $fields min] || $value >= [dict get $fields min])
+        && (![dict exists $fields max] || $value <= [dict get $fields max])}
+}
+
+test vco-2.1 {a swing at the limit holds, just under it fails} -body {
+    list [holds swing 400] [holds swing 399.9] [holds swing 400.1]
+} -result {1 0 1}
+
+test vco-2.2 {a current at the limit holds, just over it fails} -body {
+    list [holds core_current 3.0] [holds core_current 3.001] [holds core_current 2.999]
+} -result {1 0 1}
+
+test vco-2.3 {a row that is not in the limits fails} -body {
+    holds nosuchrow 1
+} -returnCodes error -match glob -result {*no spec named nosuchrow}
+
+test vco-2.4 {a value that is no number fails} -body {
+    holds swing nan
+} -returnCodes error -result {swing: value is not a finite number: 'nan'}
+
+test vco-2.7 {a limits file that is missing fails} -body {
+    locked spec swing [file join $scratch none.toml]
+} -returnCodes error -match glob -result {*none.toml: no such file}
+
+test vco-2.8 {a garbled line in the row fails} -body {
+    locked spec swing [save [file join $scratch garbled.toml] \
+        "\[\[spec\]\]\nname = \"swing\"\nmin 400\n"]
+} -returnCodes error -match glob -result {*garbled line 'min 400' in a spec table}
+
+test vco-2.5 {swing at slow_hot and VTUNE 0 holds the swing row} -body {
+    set osc [oscillate slow_hot 0]
+    set swing [expr {[dict get $osc swing] * 1e3}]
+    report vco-2.5 [holds swing $swing] [format "swing %.1f mVpp, at least %s mVpp" \
+        $swing [dict get [locked spec swing] min]]
+} -match glob -result {1 *}
+
+test vco-2.6 {current at fast_cold and VTUNE 1.2 V holds the core_current row} -body {
+    set osc [oscillate fast_cold 1.2]
+    set current [expr {[dict get $osc current] * 1e3}]
+    report vco-2.6 [holds core_current $current] [format "supply %.4f mA, at most %s mA" \
+        $current [dict get [locked spec core_current] max]]
 } -match glob -result {1 *}
 
 file delete -force $scratch
