@@ -44,13 +44,13 @@ ISEED outn  outp  pwl(0 0 0.5p 60u 1p 0)
 * 20 ns holds start-up (slowest at slow_hot and VTUNE 0 V, near 6 ns),
 * the overshoot and the last 50 cycles at 4.4 GHz after both.
 *
-* The 2 ps step was set against a run at 1 ps (section 5.4 of the VCO
-* datasheet). It reads fmin 0.8 to 0.9 MHz below the 1 ps run at every
-* corner and fmax 1.6 to 14.3 MHz below it, most at fast_cold, where
-* the swing is largest; at 1.2 V fmax does not settle even at 0.125 ps.
-* Low readings of fmax are on the safe side of the band's upper edge;
-* the low edge's 0.9 MHz is small against its 305 MHz of cover.
-* Swing, current and start-up at the worst points move by 0.2 % or less.
+* The 2 ps step was set against a run at 1 ps (VCO datasheet, section
+* 5.4). It reads fmin 0.8 to 0.9 MHz low and fmax 1.6 to 14.3 MHz low,
+* most at fast_cold, where the swing is largest. A low fmax is on the
+* safe side of the band's upper edge, and 0.9 MHz is small against the
+* 305 MHz of cover at the lower edge. At 1.2 V fmax does not settle
+* even at 0.125 ps. Swing, current and start-up at the worst points
+* move by 0.2 % or less.
 
 .options klu
 
