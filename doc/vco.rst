@@ -1046,6 +1046,12 @@ holds stand in signoff/pending.
    * - Wire capacitance
      - Not in the schematic. The high band edge leaves 101.7 fF per side
        for it (section 3.4).
+   * - Supply step
+     - The osc bench starts from the operating point with the supply on
+       and a thermal-size seed, not from a supply step. A step would
+       leave the varactor gate bias settling through 22 kohm into about
+       8 pF (near 160 ns), far past a transient that CI can afford, so
+       start-up is read from the seed. No supply-step run has been made.
    * - Record length
      - The 20 ns record leaves 2.7 ns between the end of start-up
        (6.1 ns) and the start of the last 50 cycles at slow_hot and
