@@ -46,7 +46,7 @@ namespace eval ::osc {
 source [file join [file dirname [info script]] post.tcl]
 
 namespace eval ::osc {
-    namespace import ::post::number ::post::slurp ::post::vertex
+    namespace import ::post::number ::post::slurp ::post::rows ::post::vertex
 }
 
 # VTUNE points of the run, in the deck's order
@@ -72,18 +72,9 @@ proc ::osc::read_points {path} {
 proc ::osc::read_data {path} {
     variable columns
     set width [llength $columns]
-    set text [slurp $path]
-
     set order {}
     set current ""
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set where "$path:$row"
-
+    foreach {where line} [rows $path] {
         # Only digits, signs, points and exponents reach scan, which
         # keeps out nan, inf and hex
         if {![regexp {^[-+0-9.eE \t\r]*$} $line] || [catch {llength $line} count]

@@ -3,7 +3,7 @@
 # =====================================================================
 
 namespace eval ::post {
-    namespace export number slurp vertex
+    namespace export number slurp rows vertex
 }
 
 proc ::post::number {text what where} {
@@ -22,6 +22,20 @@ proc ::post::slurp {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# Non-blank lines of a file as a flat list of where and line, where
+# being the path and line number for messages
+proc ::post::rows {path} {
+    set result {}
+    set row 0
+    foreach line [split [slurp $path] \n] {
+        incr row
+        if {[string trim $line] ne ""} {
+            lappend result "$path:$row" $line
+        }
+    }
+    return $result
 }
 
 # Vertex {x y} of the parabola through three points, with x taken about

@@ -13,23 +13,16 @@ namespace eval ::tank {
 source [file join [file dirname [info script]] post.tcl]
 
 namespace eval ::tank {
-    namespace import ::post::number ::post::slurp ::post::vertex
+    namespace import ::post::number ::post::rows ::post::vertex
 }
 
 # tank.dat holds one row per frequency: frequency (Hz), VTUNE (V) and
 # |Z| (ohm), with the rows of one VTUNE point together. The result is a
 # dict of VTUNE to {frequencies magnitudes}, in file order.
 proc ::tank::read_data {path} {
-    set text [slurp $path]
     set sweeps [dict create]
     set current ""
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set where "$path:$row"
+    foreach {where line} [rows $path] {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 3} {
             error "$where: expected frequency, VTUNE and |Z|, got '[string trim $line]'"
