@@ -87,14 +87,16 @@ doc/paper_check.rst: tests/fixtures/paper_tables.txt $(SOURCES)
 
 # Not part of CI. Each run leaves run.log and post.log under
 # build/study/spec/BENCH/CORNER. The bias bench also runs at slow_hot
-# and -40 C, the crossing of least tail headroom, into build/study/cross.
-# The step bench's 2 us transient takes over an hour a corner.
+# and -40 C, the crossing of least tail headroom, into build/study/cross,
+# with the osc bench there and at ff, 1.14 V and 125 C (study/cross_ff).
+# The step bench runs into build/study/step, 2 us a corner, over an hour.
 STUDY_CORNERS := tt,slow_hot,fast_cold
 
 study: $(BUILD)/thesp/tank_1n0_pi.lib
 	signoff sim signoff/vco.toml varactor tank bias loop --corner $(STUDY_CORNERS) --schematic -j 2 --out $(BUILD)/study
-	signoff sim signoff/vco.toml step --corner $(STUDY_CORNERS) --schematic -j 3 --out $(BUILD)/study
-	signoff sim signoff/vco.toml bias --corner slow_hot --at temp=-40 --schematic --out $(BUILD)/study/cross
+	signoff sim signoff/vco.toml step --corner $(STUDY_CORNERS) --schematic -j 3 --out $(BUILD)/study/step
+	signoff sim signoff/vco.toml bias osc --corner slow_hot --at temp=-40 --schematic --out $(BUILD)/study/cross
+	signoff sim signoff/vco.toml osc --corner fast_cold --at temp=125 --at vdd=1.14 --schematic --out $(BUILD)/study/cross_ff
 
 # ---------------------------------------------------------------------
 #  Tests and sign-off
