@@ -88,15 +88,29 @@ doc/paper_check.rst: tests/fixtures/paper_tables.txt $(SOURCES)
 # Not part of CI. Each run leaves run.log and post.log under
 # build/study/spec/BENCH/CORNER. The bias bench also runs at slow_hot
 # and -40 C, the crossing of least tail headroom, into build/study/cross,
-# with the osc bench there and at ff, 1.14 V and 125 C (study/cross_ff).
+# with the osc bench there and at ff, 1.14 V and 125 C (study/cross_ff),
+# and the osc bench runs with L below Mohan into build/study/lSCALE.
 # The step bench runs into build/study/step, 2 us a corner, over an hour.
 STUDY_CORNERS := tt,slow_hot,fast_cold
 
-study: $(BUILD)/thesp/tank_1n0_pi.lib
+# Crossings with the spiral's L below Mohan: at the Greenhouse estimate
+# (5.2 % below) and 10 % below. The copy scales L1 whole, with the half
+# of the tank wiring that it carries, which errs toward a higher fmin.
+L_CROSSINGS := 948 900
+
+$(BUILD)/thesp/tank_1n0_l%_pi.lib: $(BUILD)/thesp/tank_1n0_pi.lib
+	awk -v scale=0.$* 'NR == 4 { print "* L1 scaled by " scale " by the Makefile, for a crossing." } \
+	    $$1 == "L1" { $$4 = sprintf("%.6g", $$4 * scale) } { print }' $< > $@
+
+study: $(BUILD)/thesp/tank_1n0_pi.lib $(L_CROSSINGS:%=$(BUILD)/thesp/tank_1n0_l%_pi.lib)
 	signoff sim signoff/vco.toml varactor tank bias loop --corner $(STUDY_CORNERS) --schematic -j 2 --out $(BUILD)/study
 	signoff sim signoff/vco.toml step --corner $(STUDY_CORNERS) --schematic -j 3 --out $(BUILD)/study/step
 	signoff sim signoff/vco.toml bias osc --corner slow_hot --at temp=-40 --schematic --out $(BUILD)/study/cross
 	signoff sim signoff/vco.toml osc --corner fast_cold --at temp=125 --at vdd=1.14 --schematic --out $(BUILD)/study/cross_ff
+	for scale in $(L_CROSSINGS); do \
+	    signoff sim signoff/vco.toml osc --corner $(STUDY_CORNERS) --schematic -j 3 \
+	        -D tank_pi=$(BUILD)/thesp/tank_1n0_l$${scale}_pi.lib --out $(BUILD)/study/l$$scale || exit 1; \
+	done
 
 # ---------------------------------------------------------------------
 #  Tests and sign-off
