@@ -89,7 +89,8 @@ doc/paper_check.rst: tests/fixtures/paper_tables.txt $(SOURCES)
 # build/study/spec/BENCH/CORNER. The bias bench also runs at slow_hot
 # and -40 C, the crossing of least tail headroom, into build/study/cross,
 # with the osc bench there and at ff, 1.14 V and 125 C (study/cross_ff),
-# and the osc bench runs with L below Mohan into build/study/lSCALE.
+# and the osc and tank benches run with L below Mohan into
+# build/study/lSCALE.
 # The step bench runs into build/study/step, 2 us a corner, over an hour.
 STUDY_CORNERS := tt,slow_hot,fast_cold
 
@@ -108,7 +109,7 @@ study: $(BUILD)/thesp/tank_1n0_pi.lib $(L_CROSSINGS:%=$(BUILD)/thesp/tank_1n0_l%
 	signoff sim signoff/vco.toml bias osc --corner slow_hot --at temp=-40 --schematic --out $(BUILD)/study/cross
 	signoff sim signoff/vco.toml osc --corner fast_cold --at temp=125 --at vdd=1.14 --schematic --out $(BUILD)/study/cross_ff
 	for scale in $(L_CROSSINGS); do \
-	    signoff sim signoff/vco.toml osc --corner $(STUDY_CORNERS) --schematic -j 3 \
+	    signoff sim signoff/vco.toml osc tank --corner $(STUDY_CORNERS) --schematic -j 3 \
 	        -D tank_pi=$(BUILD)/thesp/tank_1n0_l$${scale}_pi.lib --out $(BUILD)/study/l$$scale || exit 1; \
 	done
 
