@@ -152,7 +152,12 @@ Each is listed with its state in this release.
        oscillator.
      - The crossed corners run the osc bench and hold band, swing,
        start-up and current to the locked limits.
-     - Not built yet. Listed with thesp:crossings in signoff/pending.
+     - ``make study`` runs the osc bench at ss, 1.14 V, -40 C, at ff,
+       1.14 V, 125 C and with L 5.2 % and 10 % below Mohan, each with
+       the eight samples; every row holds (doc/vco.rst section 5.5,
+       least cover 62.7 MHz with L 10 % low). The crossings of passives
+       against transistors are not run; thesp:crossings in
+       signoff/pending keeps them.
    * - 2.3
      - Swing and start-up measured only at the tuning ends
      - medium

@@ -337,9 +337,9 @@ inductance, with the 123.2 pH of planned wiring held (section 4), the
 highest fmin rises from 4.4946 GHz to 4.602 GHz with the spiral at the
 Greenhouse estimate (5.2 % below Mohan) and to 4.709 GHz with it 10 %
 below Mohan, so the low edge holds in both. A lower L raises fmax, on
-the safe side. These two figures are scaled by hand and not simulated.
-The crossing that runs the osc bench with L 10 % low is
-thesp:crossings in signoff/pending.
+the safe side. The osc bench with L1 scaled whole, wiring included,
+reads the highest fmin as 4.6131 and 4.7323 GHz, with 181.0 and
+62.7 MHz of cover over the samples (section 5.5).
 
 3 Bias and sizes
 ================
@@ -405,8 +405,8 @@ the slow_hot corner at -40 C (``signoff sim ... bias --corner slow_hot
 
 The tail stays in saturation with 0.127 V to spare at the crossing,
 where its Vds of 0.244 V against the reference's 0.429 V costs 14 % of
-the tail current. The osc bench has not run at this crossing yet
-(section 8).
+the tail current. The osc bench at this crossing holds every row, with
+a least swing of 723.7 mVpp over the samples (section 5.5).
 
 3.2 HBT pair
 ------------
@@ -903,6 +903,108 @@ The 2 ps step reads fmax low, on the safe side of the high edge's
 346 MHz of cover, and fmin 0.9 MHz low against 305 MHz of cover at the
 low edge.
 
+5.5 Crossings
+-------------
+
+The osc bench also ran outside CI at four crossings of the locked
+corners (Thesp architecture, section 8), with ``make study``: at ss,
+1.14 V and -40 C (``--corner slow_hot --at temp=-40``, the least tail
+headroom, section 3.1), at ff, 1.14 V and 125 C (``--corner fast_cold
+--at temp=125 --at vdd=1.14``), and at the three corners with the
+spiral's L at the Greenhouse estimate and 10 % below Mohan. For the
+last two a copy of the pi model scales L1 by 0.948 and by 0.900
+(``-D tank_pi=...``). L1 holds half of the tank wiring too, so the
+copy lowers L by a little more than the spiral alone would, toward a
+higher fmin. Every crossing ran with the eight mismatch samples at
+each of its corners. The worst of each row over the corners and
+samples of a crossing is listed below with the row's limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - cover_mhz (at least 0)
+     - core_ma (at most 3.0)
+     - swing_mvpp (at least 400)
+     - startup_ns (at most 50)
+     - Vox peak (V)
+     - Vce peak (V)
+   * - ss, 1.14 V, -40 C
+     - 332.6 (326.6)
+     - 0.8625 (0.8774)
+     - 754.2 (723.7)
+     - 4.471 (4.879)
+     - 0.9621
+     - 0.9923
+   * - ff, 1.14 V, 125 C
+     - 257.8 (252.5)
+     - 1.0387 (1.0483)
+     - 989.6 (964.8)
+     - 4.643 (4.968)
+     - 1.0088
+     - 0.8903
+   * - L 5.2 % below Mohan
+     - 186.9 (181.0)
+     - 1.0383 (1.0529)
+     - 591.8 (574.7)
+     - 6.321 (7.166)
+     - 1.1316
+     - 1.0180
+   * - L 10 % below Mohan
+     - 67.7 (62.7)
+     - 1.0373 (1.0519)
+     - 556.8 (540.4)
+     - 6.528 (7.460)
+     - 1.1182
+     - 1.0138
+
+The first figure is the worst without mismatch, the one in brackets
+the worst over the samples. Every row holds at every crossing, and
+every point of every run settled and oscillated.
+
+At ss, 1.14 V and -40 C the tail carries less current (0.8625 mA of
+supply against 0.9397 mA at slow_hot), but the cold tank has more Q,
+so the swing is larger than at slow_hot. At ff, 1.14 V and 125 C the
+low edge has the least cover of the supply crossings, 257.8 MHz, with
+fmin at 4.5422 GHz (build/study/cross_ff).
+
+With L 10 % low the low edge keeps 62.7 MHz, against the 305 MHz of
+the modelled L. The fmin of these runs and the modelled fmin scaled by
+the square root of the L ratio are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin, L 0.948 (GHz)
+     - scaled (GHz)
+     - fmin, L 0.900 (GHz)
+     - scaled (GHz)
+   * - tt
+     - 4.6128
+     - 4.6147
+     - 4.7323
+     - 4.7361
+   * - slow_hot
+     - 4.6131
+     - 4.6162
+     - 4.7313
+     - 4.7377
+   * - fast_cold
+     - 4.6016
+     - 4.6024
+     - 4.7218
+     - 4.7236
+
+Each simulated fmin lies within 0.14 % of the scaled one; a factor of
+2 in L would move it by 41 %. The tank bench in the same runs reads
+tank Q at slow_hot of 9.16 with L 5.2 % low and 8.68 with L 10 % low
+(8.5 % above the specification's 8), since the spiral's resistance
+stays while its L falls. The crossings of passives against
+transistors (slow spiral and capacitors with fast transistors, and the
+reverse) have not been run: they need corners that mix the kit's
+model sections, which the locked corners do not hold (section 8).
+
 6 Tank Q
 ========
 
@@ -1032,10 +1134,10 @@ holds stand in signoff/pending.
      - The pnoise bench is not built. The row is a stretch row and gates
        nothing.
    * - Crossings
-     - The osc bench has not run at the crossed corners, among them ss
-       at 1.14 V and -40 C, where the bias bench reads the least tail
-       headroom (0.127 V) and 14 % less tail current, nor with L 10 %
-       below Mohan (thesp:crossings).
+     - The osc bench has run outside CI at ss, 1.14 V, -40 C, at ff,
+       1.14 V, 125 C and with L 5.2 % and 10 % below Mohan, and every
+       row holds there (section 5.5). The crossings of passives against
+       transistors have not run (thesp:crossings).
    * - Oxide margin
      - The bank's peak oxide voltage reaches 1.146 V at fast_cold, 4.5 %
        below the 1.2 V class. A larger swing after layout, or a
