@@ -11,7 +11,7 @@ The commands below build everything and run the project's tests from the reposit
 | `make` | builds every netlist and layout from source under build/ |
 | `make test` | runs the tcltest suites in tests/ (after `make`) |
 | `make signoff` | runs `signoff run signoff/vco.toml` on what `make` built |
-| `make study` | runs the varactor, tank, bias and loop benches with `signoff sim` at tt, slow_hot and fast_cold into build/study/, the step bench (start-up from a supply step, 2 us a corner) into build/study/step/, the bias and osc benches at slow_hot and -40 C into build/study/cross/, the osc bench at fast_cold, 1.14 V and 125 C into build/study/cross_ff/, and the osc and tank benches with the spiral's L 5.2 % and 10 % low into build/study/l948/ and l900/ (not part of CI; several hours on one core a run) |
+| `make study` | runs the varactor, tank, bias and loop benches with `signoff sim` at tt, slow_hot and fast_cold into build/study/, the step bench (start-up from a supply step, 2 us a corner) into build/study/step/, the bias and osc benches at slow_hot and -40 C into build/study/cross/, the osc bench at fast_cold, 1.14 V and 125 C into build/study/cross_ff/, and the osc and tank benches with the spiral's L 5.2 % and 10 % low into build/study/l948/ and l900/ (not part of CI; the step bench alone takes over an hour a corner) |
 
 The Thesp command sizes a spiral and then works from its parameter file.
 
