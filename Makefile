@@ -104,7 +104,7 @@ $(BUILD)/thesp/tank_1n0_l%_pi.lib: $(BUILD)/thesp/tank_1n0_pi.lib
 	    $$1 == "L1" { $$4 = sprintf("%.6g", $$4 * scale) } { print }' $< > $@
 
 study: $(BUILD)/thesp/tank_1n0_pi.lib $(L_CROSSINGS:%=$(BUILD)/thesp/tank_1n0_l%_pi.lib)
-	signoff sim signoff/vco.toml varactor tank bias loop --corner $(STUDY_CORNERS) --schematic -j 2 --out $(BUILD)/study
+	signoff sim signoff/vco.toml varactor tank bias loop settle --corner $(STUDY_CORNERS) --schematic -j 2 --out $(BUILD)/study
 	signoff sim signoff/vco.toml step --corner $(STUDY_CORNERS) --schematic -j 3 --out $(BUILD)/study/step
 	signoff sim signoff/vco.toml bias osc --corner slow_hot --at temp=-40 --schematic --out $(BUILD)/study/cross
 	signoff sim signoff/vco.toml osc --corner fast_cold --at temp=125 --at vdd=1.14 --schematic --out $(BUILD)/study/cross_ff

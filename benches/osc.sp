@@ -20,9 +20,10 @@ VTUNE vtune 0     dc 0
 
 * The supply is on from t = 0 and each transient starts from the DC
 * operating point. The varactor gates are AC coupled and biased through
-* 22 kohm against about 8 pF, so after a supply step their bias would
-* settle with a time constant near 160 ns, far beyond any transient CI
-* can afford, and the band would be read on an unsettled gate bias.
+* 22 kohm and the VB divider, so after a supply step their bias settles
+* with a time constant near 0.5 us (step and settle benches, VCO
+* datasheet, section 5.6), far beyond any transient CI can afford, and
+* the band would be read on an unsettled gate bias.
 *
 * The seed is a charge of 30 aC moved from OUTN to OUTP in the first
 * picosecond, about 60 uV across the tank's differential capacitance.

@@ -1005,6 +1005,101 @@ transistors (slow spiral and capacitors with fast transistors, and the
 reverse) have not been run: they need corners that mix the kit's
 model sections, which the locked corners do not hold (section 8).
 
+5.6 Supply step
+---------------
+
+The osc bench starts from the operating point with the supply on. The
+step bench (benches/step.sp, ``make study``, build/study/step) starts
+with every node at 0 V, takes VDD and the 50 uA reference from zero to
+full in 10 ps at t = 0, gives the same 30 aC seed 2 ns later, and runs
+2 us at the 2 ps step with VTUNE at 0. The step lifts each varactor
+gate with its tank node through the coupling MIM, and the gates then
+settle to VB through their rhigh resistors and the divider behind VB.
+By hand that is a time constant of
+
+    (R1/2 + RB1 || RB2) (2 (C1 + Cbank)) = (11.25 + 15.75) kohm x
+    2 (7.36 + 1.0) pF = 451 ns,
+
+with R1 and RB1 of 22.5 kohm and RB2 of 52.5 kohm from the divider's
+16 uA (section 3.1), C1 the coupling MIM and Cbank the 60 fingers at
+VTUNE 0 (section 2.2). The figures of the three runs are listed below;
+start-up counts from the step, and the supply reaches 90 % at 9 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - Start-up from the step (ns)
+     - 7.705
+     - 10.444
+     - 6.790
+   * - Swing at 2 us (mVpp)
+     - 895.9
+     - 628.1
+     - 1239.5
+   * - Swing, osc bench (mVpp)
+     - 896.7
+     - 629.1
+     - 1240.1
+   * - Gate voltage at 20 ns (V)
+     - 1.0541
+     - 1.0155
+     - 1.0849
+   * - Gate voltage at 2 us (V)
+     - 0.8438
+     - 0.8041
+     - 0.8816
+   * - VB at the operating point (V)
+     - 0.8381
+     - 0.7966
+     - 0.8792
+   * - f at 20 ns (GHz)
+     - 4.4438
+     - 4.4320
+     - 4.4458
+   * - f at 400 ns (GHz)
+     - 4.4651
+     - 4.4571
+     - 4.4645
+   * - f at 1 us (GHz)
+     - 4.4831
+     - 4.4799
+     - 4.4767
+   * - f at 2 us (GHz)
+     - 4.4912
+     - 4.4912
+     - 4.4803
+   * - f, osc bench (GHz)
+     - 4.4931
+     - 4.4946
+     - 4.4812
+
+Each f is read over 50 cycles from the named time, each gate voltage
+is the mean of XVP's gate over the same cycles. The VCO starts from
+the step at every corner, at most 10.4 ns after it against the
+startup row's 50 ns, and its swing at 2 us lies within 0.2 % of the
+osc bench's. At tt the gate's excess over VB falls from 102.9 mV at
+400 ns to 32.1 mV at 1 us, a time constant of 515 ns, and 5.7 mV is
+left at 2 us. The frequency rises by 306 MHz per volt of that excess
+(1 us to 2 us), so the 1.9 MHz by which the step bench reads below the
+osc bench at 2 us is the gate's remaining 5.7 mV (1.7 MHz).
+
+The settle bench (benches/settle.sp, ``make study``) holds the same
+network with the tail off: both gates start 0.1 V above VB and the time
+constant comes from three points 600 ns apart. It reads 496.9 ns at
+tt, 533.2 ns at slow_hot and 399.3 ns at fast_cold. The hand figure is
+9 % below the tail-off network at tt and 12 % below the oscillating
+one; what it leaves out was not separated. A factor of 2 in R or C
+would show as 100 %.
+
+After a power-up the band thus sits up to 63 MHz low for the first
+tens of nanoseconds (slow_hot) and comes within 3.4 MHz of its settled
+place only after about 2 us. A PLL locking from power-up must allow for that.
+Smaller bias resistors would shorten it at the cost of tank Q.
+
 6 Tank Q
 ========
 
@@ -1149,11 +1244,12 @@ holds stand in signoff/pending.
      - Not in the schematic. The high band edge leaves 101.7 fF per side
        for it (section 3.4).
    * - Supply step
-     - The osc bench starts from the operating point with the supply on
-       and a thermal-size seed, not from a supply step. A step would
-       leave the varactor gate bias settling through 22 kohm into about
-       8 pF (near 160 ns), far past a transient that CI can afford, so
-       start-up is read from the seed. No supply-step run has been made.
+     - The osc bench, which signoff runs, starts from the operating
+       point with the supply on and a thermal-size seed, since after a
+       supply step the varactor gates settle over about 2 us (section
+       5.6), far past a transient that CI can afford. The step bench
+       shows start-up from a step within 10.4 ns at the three corners,
+       outside CI only.
    * - Record length
      - The 20 ns record leaves 2.7 ns between the end of start-up
        (6.1 ns) and the start of the last 50 cycles at slow_hot and

@@ -11,7 +11,7 @@ The commands below build everything and run the project's tests from the reposit
 | `make` | builds every netlist and layout from source under build/ |
 | `make test` | runs the tcltest suites in tests/ (after `make`) |
 | `make signoff` | runs `signoff run signoff/vco.toml` on what `make` built |
-| `make study` | runs the varactor, tank, bias and loop benches with `signoff sim` at tt, slow_hot and fast_cold into build/study/, the step bench (start-up from a supply step, 2 us a corner) into build/study/step/, the bias and osc benches at slow_hot and -40 C into build/study/cross/, the osc bench at fast_cold, 1.14 V and 125 C into build/study/cross_ff/, and the osc and tank benches with the spiral's L 5.2 % and 10 % low into build/study/l948/ and l900/ (not part of CI; the step bench alone takes over an hour a corner) |
+| `make study` | runs the varactor, tank, bias, loop and settle benches with `signoff sim` at tt, slow_hot and fast_cold into build/study/, the step bench (start-up from a supply step, 2 us a corner) into build/study/step/, the bias and osc benches at slow_hot and -40 C into build/study/cross/, the osc bench at fast_cold, 1.14 V and 125 C into build/study/cross_ff/, and the osc and tank benches with the spiral's L 5.2 % and 10 % low into build/study/l948/ and l900/ (not part of CI; the step bench alone takes over an hour a corner) |
 
 The Thesp command sizes a spiral and then works from its parameter file.
 
@@ -47,7 +47,7 @@ signoff/vco.limits.toml and the starting pending list are copies of the locked s
 
 The spiral cell tank_1n0 and a family of seven spirals at the edges of the drawing grid (doc/spiral.md section 5) are checked by the kit's KLayout DRC and LVS decks through signoff, which holds the leaf cells and the tiler clean. The project runs no DRC deck of its own. Magic cannot extract an inductor, so each cell's extracted netlist is written by `thesp pi`: the inductor2 instance with shunt=0, and the oxide and substrate branches of each port as plain numbers at the substrate resistivity that gives the lowest Q. The family's parameter files and schematics are in tests/cases/, and tests/family.test holds every spiral that `make` draws to a cell of signoff/vco.toml.
 
-The VCO is held on the schematic until it is drawn. Its cells vco (vco/vco.spice), vco_core (vco/vco_core.spice) and varactor (vco/varactor.spice, written by tools/varactor_netlist.tcl) stand in signoff/vco.toml without a layout, and `make` builds the tank spiral's model with the planned tank wiring of vco/wires.txt (`thesp pi -wires`). The osc bench (benches/osc.sp, measured by benches/osc_post.tcl) gives the rows band, core_current, swing and startup, and the tank bench (benches/tank.sp, benches/tank_post.tcl) the row tank_q. signoff holds each on the schematic at tt, slow_hot and fast_cold, except core_current and swing, which carry the eight locked mismatch samples and are judged on those tt samples alone. tests/vco.test holds these two at their worst corner and tuning point to the locked limit, and signoff/pending lists the gap as a tool row. Each row stays in signoff/pending until the layout exists. The varactor, bias, loop and step benches feed no row and are run by `make study`, which also runs the osc bench at the crossings of the locked corners. doc/vco.rst, the VCO datasheet, gives the circuit, its sizes and the figures of these runs, and tests/vco.test also holds the osc and loop benches at one point to hand calculations.
+The VCO is held on the schematic until it is drawn. Its cells vco (vco/vco.spice), vco_core (vco/vco_core.spice) and varactor (vco/varactor.spice, written by tools/varactor_netlist.tcl) stand in signoff/vco.toml without a layout, and `make` builds the tank spiral's model with the planned tank wiring of vco/wires.txt (`thesp pi -wires`). The osc bench (benches/osc.sp, measured by benches/osc_post.tcl) gives the rows band, core_current, swing and startup, and the tank bench (benches/tank.sp, benches/tank_post.tcl) the row tank_q. signoff holds each on the schematic at tt, slow_hot and fast_cold, except core_current and swing, which carry the eight locked mismatch samples and are judged on those tt samples alone. tests/vco.test holds these two at their worst corner and tuning point to the locked limit, and signoff/pending lists the gap as a tool row. Each row stays in signoff/pending until the layout exists. The varactor, bias, loop, settle and step benches feed no row and are run by `make study`, which also runs the osc bench at the crossings of the locked corners. doc/vco.rst, the VCO datasheet, gives the circuit, its sizes and the figures of these runs, and tests/vco.test also holds the osc and loop benches at one point to hand calculations.
 
 signoff/vco.toml also holds the planted faults that its faults item must catch, each a patch in tests/faults/ that signoff applies to a copy of the project. The table below lists them.
 
