@@ -906,6 +906,10 @@ low edge.
 5.5 Crossings
 -------------
 
+The runs of this section and the next were made with the commands of
+``make study``, each on its own; the target has not run whole in one
+go.
+
 The osc bench also ran outside CI at four crossings of the locked
 corners (Thesp architecture, section 8), with ``make study``: at ss,
 1.14 V and -40 C (``--corner slow_hot --at temp=-40``, the least tail
