@@ -41,12 +41,12 @@ ISEED outn  outp  pwl(0 0 2n 0 2.0005n 60u 2.001n 0)
 *  Transient and figures
 * ---------------------------------------------------------------------
 
-* 2 us is more than four settling time constants of the varactor
-* gates by hand (VCO datasheet, section 5.5). Start-up is the first
-* time that V(OUTP) - V(OUTN) reaches 90 % of its peak in the last
-* 10 ns, counted from the step. Each frequency is 50 cycles over their
-* time from the window's start. The gate voltage is the mean of XVP's
-* gate over the same window.
+* 2 us is about four settling time constants of the varactor gates
+* (VCO datasheet, section 5.6). Start-up is the first time that
+* V(OUTP) - V(OUTN) reaches 90 % of its peak in the last 10 ns,
+* counted from the step, and the swing is twice that peak. Each
+* frequency is 50 cycles over their time from the window's start. The
+* gate voltage is the mean of XVP's gate over the same window.
 
 .control
 set num_threads=1
