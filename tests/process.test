@@ -9,22 +9,19 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root thesp]
 package require thesp
+source [file join $root tests limits.tcl]
 
 # Corner parameters of the locked limits file as a dict of corner
 # name to a dict of parameter values
 proc corners {} {
     global root
-    set channel [open [file join $root signoff vco.limits.toml] r]
-    set text [read $channel]
-    close $channel
     set result [dict create]
-    foreach block [lrange [split [regsub -all {\[\[corner\]\]} $text \x00] \x00] 1 end] {
-        if {![regexp {name\s*=\s*"([^"]+)"} $block -> name]
-                || ![regexp {params\s*=\s*\{([^\}]*)\}} $block -> pairs]} {
+    foreach fields [::limits::tables [file join $root signoff vco.limits.toml] corner] {
+        if {![dict exists $fields name] || ![dict exists $fields params]} {
             continue
         }
-        foreach {- key value} [regexp -all -inline {(\w+)\s*=\s*([-+0-9.eE]+)} $pairs] {
-            dict set result $name $key $value
+        foreach {- key value} [regexp -all -inline {(\w+)\s*=\s*([-+0-9.eE]+)} [dict get $fields params]] {
+            dict set result [dict get $fields name] $key $value
         }
     }
     return $result

@@ -8,6 +8,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches osc_post.tcl]
+source [file join $root tests limits.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] thesp-vco-[pid]]
 file delete -force $scratch
@@ -47,33 +48,12 @@ proc run {folder args} {
 # ---------------------------------------------------------------------
 
 # Fields of one [[corner]] or [[spec]] table of the locked limits, as a
-# dict. Parameters stay as written; quoted strings lose their quotes.
+# dict (tests/limits.tcl)
 proc locked {kind name {path ""}} {
     if {$path eq ""} {
         set path [file join $::root signoff vco.limits.toml]
     }
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set text [slurp $path]
-    foreach block [lrange [split [string map [list "\[\[$kind\]\]" \x01] $text] \x01] 1 end] {
-        set block [lindex [split [string map [list "\[" \x02] $block] \x02] 0]
-        set fields [dict create]
-        foreach line [split $block \n] {
-            set line [string trim [lindex [split $line #] 0]]
-            if {$line eq ""} {
-                continue
-            }
-            if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-                error "$path: garbled line '$line' in a $kind table"
-            }
-            dict set fields $key [string trim $value \"]
-        }
-        if {[dict exists $fields name] && [dict get $fields name] eq $name} {
-            return $fields
-        }
-    }
-    error "$path: no $kind named $name"
+    ::limits::table $path $kind $name
 }
 
 # Model and corner lines of a locked corner, with the spiral's process
