@@ -294,6 +294,33 @@ def narrowest(regions, width, spacing):
     return found
 
 
+# TopMetal2 left after eroding by just over half the track width,
+# largest first, in um. Every track, lead and landing of a correct
+# spiral is w across, and an L corner of two tracks holds no square
+# wider than w, so nothing is left. The TopVia2 arrays sit inside the
+# w by w landings and add no TopMetal2.
+def widened(regions, width):
+    dbu = regions["dbu"]
+
+    # Half of w plus a quarter grid step, less one dbu, so a correct
+    # track vanishes with a grid step less 2 dbu to spare and a track a
+    # grid step wider still leaves a sliver 2 dbu across.
+    depth = round((width + GRID) / 2.0 / dbu) - 1
+
+    # Sizing with square corners (mode 2) is an erosion by a square. A
+    # round erosion would leave a speck in every inner corner.
+    left = regions["tm2"].sized(-depth, -depth, 2)
+    found = []
+    for piece in left.each():
+        box = piece.bbox()
+        centre = box.center()
+        found.append({"area": piece.area() * dbu * dbu,
+                      "size": (box.width() * dbu, box.height() * dbu),
+                      "centre": (centre.x * dbu, centre.y * dbu)})
+    found.sort(key=lambda place: (-place["area"], place["centre"]))
+    return depth * dbu, found
+
+
 # ---------------------------------------------------------------------
 #  Report
 # ---------------------------------------------------------------------
@@ -332,6 +359,17 @@ def judge(params, regions):
     for key in ("din_x", "din_y", "dout_x", "dout_y"):
         if not row(key.replace("_", " "), f"{got[key]:.3f}", f"{want[key]:g}", got[key] - want[key]):
             faults.append(f"{key.replace('_', ' ')}: {got[key]:.3f} um drawn, {want[key]:g} um expected")
+
+    depth, left = widened(regions, want["width"])
+    if left:
+        worst = left[0]
+        size = f"{worst['size'][0]:.3f} x {worst['size'][1]:.3f}"
+        rows.append(("widening", size, "nothing left", "", "FAIL"))
+        more = f", the largest of {len(left)}" if len(left) > 1 else ""
+        faults.append(f"widened track: TopMetal2 remains within {size} um at ({worst['centre'][0]:.3f}, "
+                      f"{worst['centre'][1]:.3f}) um after eroding by {depth:.3f} um{more}")
+    else:
+        rows.append(("widening", "nothing left", "nothing left", "", "pass"))
 
     counts = regions["counts"]
     pieces_ok = counts["pieces"] == 2 and counts["holes"] == 0

@@ -9,6 +9,11 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 set check [file join $root checks geometry.py]
 set draw [file join $root tests cases geometry_spiral.py]
+set plant [file join $root tests cases geometry_plant.py]
+source [file join $root tests listed.tcl]
+
+# Widenings that the erosion cannot see
+::listed::names geometry_check-7.7
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] thesp-geometry-[pid]]
 file delete -force $scratch
@@ -60,6 +65,22 @@ proc judged {name quarters w s din par args} {
     return [run $python $check $gds $par]
 }
 
+# Tank spiral that make drew, checked with defects planted on a copy
+proc tank {name args} {
+    global python plant check scratch root
+    set copy [file join $scratch $name.gds]
+    lassign [run $python $plant [file join $root build layout tank_1n0.gds] $copy 8 30 2 108.5 {*}$args] status output
+    if {$status != 0} {
+        error "planting $name failed: $output"
+    }
+    return [run $python $check $copy [file join $root build thesp tank_1n0.par]]
+}
+
+# Report line of the widened track, or nothing
+proc widened {output} {
+    regexp -line -inline {^geometry: FAIL widened track: .*$} $output
+}
+
 # Measured column of one row of the report
 proc measured {output quantity} {
     foreach line [split $output \n] {
@@ -83,8 +104,9 @@ test geometry_check-1.1 {hand-drawn spiral measures as drawn} -body {
     list $status [measured $output turns] [measured $output width] [measured $output spacing] \
         [measured $output {din x}] [measured $output {din y}] [measured $output {dout x}] \
         [measured $output {dout y}] [regexp {centre of the opening at \(20\.000, 20\.000\) um} $output] \
-        [measured $output TopMetal2] [measured $output TopVia2] [lindex [split $output \n] end]
-} -result {0 {3 (3/3/3/3)} {5.000 to 5.000} {2.500 to 2.500} 40.000 40.000 80.000 80.000 1 {2 polygons, 0 holes} {2 clusters} {geometry: PASS hand_spiral}}
+        [measured $output widening] [measured $output TopMetal2] [measured $output TopVia2] \
+        [lindex [split $output \n] end]
+} -result {0 {3 (3/3/3/3)} {5.000 to 5.000} {2.500 to 2.500} 40.000 40.000 80.000 80.000 1 {nothing left} {2 polygons, 0 holes} {2 clusters} {geometry: PASS hand_spiral}}
 
 # 2.25 turns: tracks 3/2/2/2, dout x = 40 + 4 * 5 + 2 * 2.5 = 65 and
 # dout y = 40 + 5 * 5 + 3 * 2.5 = 72.5
@@ -226,6 +248,12 @@ test geometry_check-5.8 {no arguments} -body {
     run $python $check
 } -match glob -result {2 {usage: geometry.py SPIRAL.gds SPIRAL.par}}
 
+# The erosion is taken from w
+test geometry_check-5.9 {parameter file without w} -body {
+    judged nowidth 12 5 2.5 40 [save [file join $scratch nowidth.par] \
+        "name nowidth\nshape square\nn 3\ns 2.5u\ndin 40u\nfreq 5G\n"]
+} -match glob -result {2 {geometry: ERROR *nowidth.par: missing key 'w'}}
+
 # ---------------------------------------------------------------------
 #  Spirals that make draws
 # ---------------------------------------------------------------------
@@ -249,6 +277,123 @@ test geometry_check-6.1 {every spiral that make draws passes the check} -body {
     }
     list [llength $spirals] $wrong
 } -result {8 {}}
+
+# ---------------------------------------------------------------------
+#  Widened tracks on the tank spiral
+# ---------------------------------------------------------------------
+
+# The figures below hold for this spiral alone
+test geometry_check-7.0 {the tank spiral is the one reviewed} -body {
+    set channel [open [file join $root build thesp tank_1n0.par] r]
+    set text [read $channel]
+    close $channel
+    lmap key {n w s din} {
+        expr {[regexp -line "^$key\\s+(\\S+)" $text -> value] ? $value : "no $key"}
+    }
+} -result {2 30u 2u 108.5u}
+
+# 1 um by 40 um on the outer top side (segment 6, x -62 to 170.5 at
+# y 140.5 to 170.5), starting F of the 232.5 um side from its left end.
+# Eroding by (30 + 0.5) / 2 - 0.001 = 15.249 um leaves 31 - 30.498 =
+# 0.502 um across and 40 - 30.498 = 9.502 um along, centred at
+# x = -62 + 232.5 F + 20 and y = (140.5 + 171.5) / 2 = 156.
+foreach {number fraction x} {1 0.20 4.500  2 0.35 39.375  3 0.50 74.250  4 0.65 109.125  5 0.80 144.000} {
+    test geometry_check-7.$number "1 um widening [expr {round($fraction * 100)}] % along the outer top side" -body {
+        lassign [tank top$number widen:6:$fraction:1:40] status output
+        list $status [widened $output]
+    } -result [list 1 [list "geometry: FAIL widened track: TopMetal2 remains within 9.502 x 0.502 um at ($x, 156.000) um after eroding by 15.249 um"]]
+}
+
+# Segment 3 spans x -30 to 0 and y -62 to 138.5, so 60 % along puts the
+# box at x 0 to 1, y 58.3 to 98.3, clear of the ray at y 54.25. What is
+# left is 0.502 x 9.502 um centred at (-14.5, 78.3).
+test geometry_check-7.6 {1 um widening into the opening on the inner left side} -body {
+    lassign [tank inner widen:3:0.6:-1:40] status output
+    list $status [regexp -all -line {^geometry: FAIL} $output] [widened $output]
+} -result {1 1 {{geometry: FAIL widened track: TopMetal2 remains within 0.502 x 9.502 um at (-14.500, 78.300) um after eroding by 15.249 um}}}
+
+# A widening shorter than twice the erosion (30.498 um here) erodes
+# away with the track, and at 20 % no ray crosses it
+test geometry_check-7.7 {1 um by 20 um on the outer top side, shorter than the erosion} -body {
+    lassign [tank short widen:6:0.20:1:20] status output
+    if {$status ni {0 1}} {
+        error "check did not run: $output"
+    }
+    set missed [expr {[llength [widened $output]] ? 0.0 : 1.0}]
+    ::listed::within geometry_check-7.7 "widening not reported" $missed 0.5 um
+} -result 1
+
+# ---------------------------------------------------------------------
+#  Widened tracks on the hand-drawn spiral
+# ---------------------------------------------------------------------
+
+# Outer top side, segment 10, x -20 to 60 at y 55 to 60. The box runs
+# from x -16 to 4 at y 60 to 61. Eroding by (5 + 0.5) / 2 - 0.001 =
+# 2.749 um leaves 1 + 5 - 2 * 2.749 = 0.502 um across and
+# 20 - 2 * 2.749 = 14.502 um along, centred at (-6, 58).
+test geometry_check-8.1 {1 um widening on the outer top side against a hand calculation} -body {
+    lassign [judged top 12 5 2.5 40 $hand widen:10:0.05:1:20] status output
+    list $status [regexp -all -line {^geometry: FAIL} $output] [measured $output widening] [widened $output]
+} -result {1 1 {14.502 x 0.502} {{geometry: FAIL widened track: TopMetal2 remains within 14.502 x 0.502 um at (-6.000, 58.000) um after eroding by 2.749 um}}}
+
+# Segment 1 at x 40 to 45, y -5 to 45; the box is x 39 to 40, y 5 to 15
+test geometry_check-8.2 {1 um widening into the opening on the inner right side} -body {
+    lassign [judged right 12 5 2.5 40 $hand widen:1:0.2:-1:10] status output
+    list $status [regexp -all -line {^geometry: FAIL} $output] [widened $output]
+} -result {1 1 {{geometry: FAIL widened track: TopMetal2 remains within 0.502 x 4.502 um at (42.000, 10.000) um after eroding by 2.749 um}}}
+
+# Segment 11 at x -20 to -15, y -27.5 to 60; the box is x -21 to -20, y 25 to 45
+test geometry_check-8.3 {1 um widening on the outer left side} -body {
+    lassign [judged left 12 5 2.5 40 $hand widen:11:0.6:1:20] status output
+    list $status [regexp -all -line {^geometry: FAIL} $output] [widened $output]
+} -result {1 1 {{geometry: FAIL widened track: TopMetal2 remains within 0.502 x 14.502 um at (-18.000, 35.000) um after eroding by 2.749 um}}}
+
+# Twice the erosion is 5.498 um, so a widening passes up to 0.498 um
+test geometry_check-8.4 {0.498 um widening, just inside} -body {
+    lassign [judged thin_inside 12 5 2.5 40 $hand widen:10:0.05:0.498:20] status output
+    list $status [measured $output widening]
+} -result {0 {nothing left}}
+
+test geometry_check-8.5 {0.499 um widening, just past} -body {
+    lassign [judged thin_past 12 5 2.5 40 $hand widen:10:0.05:0.499:20] status output
+    list $status [measured $output widening]
+} -result {1 {14.502 x 0.001}}
+
+test geometry_check-8.6 {one grid step of widening} -body {
+    lassign [judged thin_step 12 5 2.5 40 $hand widen:10:0.05:0.5:20] status output
+    list $status [measured $output widening]
+} -result {1 {14.502 x 0.002}}
+
+# 1.5 um leaves 1.002 um across, 1 um leaves 0.502 um. The 1.5 um box
+# moves the centre 0.25 um outward, to y 58.25 or x -18.25.
+test geometry_check-8.7 {larger widening on the top side, smaller on the left} -body {
+    lassign [judged pair_top 12 5 2.5 40 $hand widen:10:0.05:1.5:20 widen:11:0.6:1:20] status output
+    list [measured $output widening] [widened $output]
+} -result {{14.502 x 1.002} {{geometry: FAIL widened track: TopMetal2 remains within 14.502 x 1.002 um at (-6.000, 58.250) um after eroding by 2.749 um, the largest of 2}}}
+
+test geometry_check-8.8 {smaller widening on the top side, larger on the left} -body {
+    lassign [judged pair_left 12 5 2.5 40 $hand widen:10:0.05:1:20 widen:11:0.6:1.5:20] status output
+    list [measured $output widening] [widened $output]
+} -result {{1.002 x 14.502} {{geometry: FAIL widened track: TopMetal2 remains within 1.002 x 14.502 um at (-18.250, 35.000) um after eroding by 2.749 um, the largest of 2}}}
+
+# Corners, the inner landing and the LB lead are all w across
+test geometry_check-8.9 {every width on the grid erodes away} -body {
+    set wrong {}
+    set count 0
+    for {set step 4} {$step <= 60} {incr step} {
+        set w [expr {$step / 2.0}]
+        lassign [judged sweep 8 $w 2 60 [sheet sweep 2 $w 2 60]] status output
+        if {$status != 0 || [measured $output widening] ne "nothing left"} {
+            lappend wrong "w $w: [measured $output widening]"
+        }
+        incr count
+    }
+    list $count $wrong
+} -result {57 {}}
+
+test geometry_check-9.1 {every listed miss ran} -body {
+    ::listed::unmeasured
+} -result {}
 
 file delete -force $scratch
 cleanupTests

@@ -13,6 +13,9 @@
 #   lead_bridge      TopMetal2 from the outer bottom turn to the LB landing
 #   stray_via        TopVia2 where the underpass passes under the second bottom turn
 #   narrow:I:D       segment I drawn D um narrower on its outer edge
+#   widen:I:F:D:L    a D by L um box on the outer edge of segment I, from F
+#                    of its length past its left or bottom end (on the inner
+#                    edge when D is negative)
 #   no_ind           no IND region
 #   no_vias          no TopVia2
 
@@ -24,13 +27,9 @@ LAYERS = {"tm2": (134, 0), "tm1": (126, 0), "tv2": (133, 0), "ind": (27, 0)}
 MARGIN = 5.0
 
 
-def spiral(quarters, w, s, din, defects):
+# Segments as rectangles, overlapping their neighbours at the corners
+def segments(quarters, w, s, din, narrow):
     pitch = w + s
-    narrow = {}
-    for defect in defects:
-        if defect.startswith("narrow:"):
-            _, index, amount = defect.split(":")
-            narrow[int(index)] = float(amount)
 
     # track j of each side, as the span across the run
     def across(side, j):
@@ -42,7 +41,6 @@ def spiral(quarters, w, s, din, defects):
             return (din + j * pitch, din + j * pitch + w)
         return (-j * pitch - w, -j * pitch)
 
-    # segment i as a rectangle, overlapping its neighbours at the corners
     tm2 = []
     for i in range(quarters):
         side, j = i % 4, i // 4
@@ -61,6 +59,46 @@ def spiral(quarters, w, s, din, defects):
             tm2.append((across(3, j)[0], low, across(1, j)[1], high))
         else:
             tm2.append((low, across(0, j + 1)[0], high, across(2, j)[1]))
+    return tm2
+
+
+# Box of a widen:I:F:D:L defect on its segment
+def widening(tm2, defect):
+    _, index, fraction, depth, length = defect.split(":")
+    index = int(index)
+    fraction, depth, length = float(fraction), float(depth), float(length)
+    if not 0 <= index < len(tm2):
+        raise ValueError(f"{defect}: no segment {index}")
+    left, bottom, right, top = tm2[index]
+    side = index % 4
+    outward = depth > 0
+    depth = abs(depth)
+
+    if side in (0, 2):
+        start = left + fraction * (right - left)
+        if start < left or start + length > right:
+            raise ValueError(f"{defect}: runs off segment {index}")
+        if (side == 2) == outward:
+            return (start, top, start + length, top + depth)
+        return (start, bottom - depth, start + length, bottom)
+
+    start = bottom + fraction * (top - bottom)
+    if start < bottom or start + length > top:
+        raise ValueError(f"{defect}: runs off segment {index}")
+    if (side == 1) == outward:
+        return (right, start, right + depth, start + length)
+    return (left - depth, start, left, start + length)
+
+
+def spiral(quarters, w, s, din, defects):
+    pitch = w + s
+    narrow = {}
+    for defect in defects:
+        if defect.startswith("narrow:"):
+            _, index, amount = defect.split(":")
+            narrow[int(index)] = float(amount)
+    tm2 = segments(quarters, w, s, din, narrow)
+    planted = [widening(tm2, defect) for defect in defects if defect.startswith("widen:")]
 
     # underpass from the inner end to a landing below the bottom turns
     bottom_tracks = len(range(0, quarters, 4))
@@ -109,6 +147,7 @@ def spiral(quarters, w, s, din, defects):
         x = s + w / 2.0 - 0.45
         y = -pitch - w / 2.0 - 0.45
         vias.append((x, y, x + 0.9, y + 0.9))
+    tm2.extend(planted)
     if "no_vias" in defects:
         vias = []
     shapes = {"tm2": tm2, "tm1": [underpass], "tv2": vias}
@@ -124,7 +163,11 @@ def main(argv):
     out = argv[1]
     quarters = int(argv[2])
     w, s, din = (float(value) for value in argv[3:6])
-    shapes = spiral(quarters, w, s, din, argv[6:])
+    try:
+        shapes = spiral(quarters, w, s, din, argv[6:])
+    except ValueError as error:
+        print(f"geometry_spiral: {error}", file=sys.stderr)
+        return 2
 
     layout = db.Layout()
     layout.dbu = 0.001

@@ -159,6 +159,8 @@ The check first looks at how the coil is joined. A correct spiral has exactly tw
 
 It then measures the coil. The centre of the opening is found as the gap between metal, horizontal and vertical through the same point, whose lesser side is largest. The channel between turns is only s wide one way, and the gaps beside the leads open below the coil, so neither is taken. Rays from the centre to the four sides cross every track once. The crossings give the turns in quarters (tracks per side) and the width of every segment, the gaps between crossings give every spacing, and the first and last crossings give din and dout on each axis. KLayout width and space checks over the whole TopMetal2 inside IND add any place narrower than w or closer than s by half a grid step or more, which the rays may pass by.
 
+A track drawn wider than w is found by erosion. TopMetal2 inside IND is eroded by a square whose half side is (w + 0.5 um) / 2 less one database unit, 2.749 um at w 5 um and 15.249 um at w 30 um. Every track, lead and landing of a correct spiral is w across, and the corner where two tracks meet holds no square wider than w, so nothing is left. The TopVia2 arrays lie inside the w by w landings and add no TopMetal2. A stretch of track that is wider than w by an amount a over a length l leaves a piece a - 0.498 um across and l - w - 0.498 um long, and the largest piece is reported by the size and centre of its bounding box. A widening of one grid step that runs longer than w + 0.498 um is therefore caught wherever it lies, whether or not a ray crosses it.
+
 Each measure is compared with the value that the parameter file implies, and the worst value of each kind is printed with its difference. The limits are given below.
 
 | Measure | Passes when |
@@ -166,7 +168,8 @@ Each measure is compared with the value that the parameter file implies, and the
 | turns, and tracks on each side | equal to n and to the tracks that n quarter turns lay on each side |
 | width, spacing | the worst value differs from w or s by less than one grid step (0.5 um) |
 | din and dout, each axis | differs by less than one grid step from din and from din + (tracks on both sides) w + (tracks - 2) s |
+| widening | nothing is left after the erosion |
 
-The check exits with 1 on any mismatch or defect and with 2 when the GDS, its IND region, its TopMetal2 or the parameter file cannot be read. tests/cases/geometry_spiral.py draws spirals rectangle by rectangle, apart from Thesp's own geometry, and tests/geometry_check.test holds the check to them. On n 3, w 5 um, s 2.5 um, din 40 um it measures 3 tracks a side, 5.000 um, 2.500 um, din 40.000 um and dout 80.000 um on both axes, as constructed, and on a 2.25-turn spiral dout 65 and 72.5 um. A track narrowed by 0.49 um passes and one narrowed by 0.5 um fails on width and spacing.
+The check exits with 1 on any mismatch or defect and with 2 when the GDS, its IND region, its TopMetal2 or the parameter file cannot be read. tests/cases/geometry_spiral.py draws spirals rectangle by rectangle, apart from Thesp's own geometry, and tests/geometry_check.test holds the check to them. On n 3, w 5 um, s 2.5 um, din 40 um it measures 3 tracks a side, 5.000 um, 2.500 um, din 40.000 um and dout 80.000 um on both axes, as constructed, and on a 2.25-turn spiral dout 65 and 72.5 um. A track narrowed by 0.49 um passes and one narrowed by 0.5 um fails on width and spacing. A 1 by 20 um widening on the outer top side of that spiral leaves 14.502 x 0.502 um centred at (-6, 58) um, a widening of 0.498 um leaves nothing and one of 0.499 um leaves a sliver 0.001 um across. On the tank spiral, boxes of 1 by 40 um on the outside of the outer turn's top side at 20, 35, 50, 65 and 80 % of its length each leave 9.502 x 0.502 um, while the rays see only those at 35 and 50 % (on width and dout). The erosion was run on every spiral that `make` draws, on every hand-drawn spiral of the tests and on spirals tiled by `thesp layout` (s 2 um, din 60 um) at every track width on the grid from 2 to 30 um with 2 and 3 turns and up to 17.5 um with 8 turns (wider ones break the IND limit), and left nothing on any correctly drawn one.
 
-The check has two known blind spots. A track widened outward on the outer turn, away from the rays, is neither measured nor closer to a neighbour, so it passes. The turn count rests on the opening being the gap of highest score. The channel and the slot at the inner end score at most s, and the reader takes din of at least w + s, so the opening wins on every readable spiral, but a drawing far from its parameters may be measured from the wrong gap. It then fails on din and turns.
+The check has two known blind spots. A widening shorter along the track than twice the erosion (w + 0.498 um) erodes away with the track, and it is caught only where a ray crosses it or where it narrows a gap. A 1 by 20 um box on the tank spiral's outer top side at 20 % passes for this reason and stands as the listed miss geometry_check-7.7. The turn count rests on the opening being the gap of highest score. The channel and the slot at the inner end score at most s, and the reader takes din of at least w + s, so the opening wins on every readable spiral, but a drawing far from its parameters may be measured from the wrong gap. It then fails on din and turns.
