@@ -239,7 +239,8 @@ proc ::osc::average {times values from to} {
 
 # Figures of one transient as a dict: swing (Vpp), current (A), oxide
 # and vce (V), and for a live point frequency (Hz), deviation (ratio),
-# final (V) and startup (s). faults lists why the point is invalid.
+# final (V), startup (s) and the envelope as {time peak} pairs. faults
+# lists why the point is invalid.
 proc ::osc::measure {data {label point}} {
     variable final_window
     variable frequency_cycles
@@ -312,6 +313,7 @@ proc ::osc::measure {data {label point}} {
     }
     dict set result final $final
     dict set result deviation $deviation
+    dict set result envelope $envelope
 
     # Start-up to the first envelope point at 90 % of final
     set level [expr {$startup_level * $final}]
@@ -353,6 +355,25 @@ proc ::osc::measure {data {label point}} {
 #  Figures over the points
 # ---------------------------------------------------------------------
 
+# 1 when a point of a list of {vtune result} entries is invalid; an
+# empty list is an error
+proc ::osc::invalid {points} {
+    if {[llength $points] == 0} {
+        error "no VTUNE point"
+    }
+    foreach point $points {
+        if {[llength [dict get [lindex $point 1] faults]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# One entry of every point's result, scaled
+proc ::osc::column {points name {scale 1.0}} {
+    lmap point $points {expr {[dict get [lindex $point 1] $name] * $scale}}
+}
+
 # Figures as name value pairs from a list of {vtune result} entries, or
 # the failing values when a point is invalid
 proc ::osc::figures {points} {
@@ -360,30 +381,15 @@ proc ::osc::figures {points} {
     variable band_low
     variable band_high
 
-    if {[llength $points] == 0} {
-        error "no VTUNE point"
+    if {[invalid $points]} {
+        return $failing
     }
-    foreach point $points {
-        if {[llength [dict get [lindex $point 1] faults]]} {
-            return $failing
-        }
-    }
-
-    set frequencies {}
-    set currents {}
-    set swings {}
-    set startups {}
-    set oxides {}
-    set vces {}
-    foreach point $points {
-        set result [lindex $point 1]
-        lappend frequencies [expr {[dict get $result frequency] / 1e6}]
-        lappend currents [dict get $result current]
-        lappend swings [dict get $result swing]
-        lappend startups [dict get $result startup]
-        lappend oxides [dict get $result oxide]
-        lappend vces [dict get $result vce]
-    }
+    set frequencies [column $points frequency 1e-6]
+    set currents [column $points current]
+    set swings [column $points swing]
+    set startups [column $points startup]
+    set oxides [column $points oxide]
+    set vces [column $points vce]
     set fmin [tcl::mathfunc::min {*}$frequencies]
     set fmax [tcl::mathfunc::max {*}$frequencies]
     return [list \
@@ -399,10 +405,12 @@ proc ::osc::figures {points} {
 #  Report
 # ---------------------------------------------------------------------
 
-# List of {vtune result} for the points of a run folder
-proc ::osc::analyse {folder} {
-    set points [read_points [file join $folder osc_points.txt]]
-    set path [file join $folder osc.dat]
+# List of {vtune result} for the points of a run folder, read from
+# STEM_points.txt and STEM.dat (the startup bench writes the same files
+# under its own name)
+proc ::osc::analyse {folder {stem osc}} {
+    set points [read_points [file join $folder ${stem}_points.txt]]
+    set path [file join $folder $stem.dat]
     set runs [read_data $path]
 
     dict for {vtune data} $runs {
@@ -427,14 +435,12 @@ proc ::osc::optional {result name format scale} {
     return [format $format [expr {[dict get $result $name] * $scale}]]
 }
 
-# Table and figures of one run folder; nothing is printed until every
-# point is measured, so a failure never leaves a figure behind
-proc ::osc::report {folder} {
-    set points [analyse $folder]
-
-    set lines [list "osc over VTUNE" \
-        [format "  %7s %8s %10s %8s %10s %8s %8s %8s  %s" \
-            VTUNE/V f/GHz swing/mVpp settle/% startup/ns core/mA vox/V vce/V status]]
+# Report lines of measured points: the title and header, one table
+# line per point from the command line (called with vtune, result and
+# status), why any point is invalid, and the figures that the command
+# figures gives for the points
+proc ::osc::tabulate {title header points line figures} {
+    set lines [list $title $header]
     set faults {}
     foreach point $points {
         lassign $point vtune result
@@ -445,22 +451,35 @@ proc ::osc::report {folder} {
                 lappend faults "VTUNE [format %.3f $vtune] V is invalid: $fault"
             }
         }
-        lappend lines [format "  %7.3f %8s %10.1f %8s %10s %8.4f %8.4f %8.4f  %s" $vtune \
-            [optional $result frequency %.4f 1e-9] \
-            [expr {[dict get $result swing] * 1e3}] \
-            [optional $result deviation %.3f 100] \
-            [optional $result startup %.3f 1e9] \
-            [expr {[dict get $result current] * 1e3}] \
-            [dict get $result oxide] [dict get $result vce] $status]
+        lappend lines [{*}$line $vtune $result $status]
     }
     if {[llength $faults]} {
         lappend lines {*}$faults "every figure carries its failing value"
     }
 
-    foreach {name value} [figures $points] {
+    foreach {name value} [{*}$figures $points] {
         lappend lines "$name = $value"
     }
     return [join $lines \n]
+}
+
+proc ::osc::line {vtune result status} {
+    format "  %7.3f %8s %10.1f %8s %10s %8.4f %8.4f %8.4f  %s" $vtune \
+        [optional $result frequency %.4f 1e-9] \
+        [expr {[dict get $result swing] * 1e3}] \
+        [optional $result deviation %.3f 100] \
+        [optional $result startup %.3f 1e9] \
+        [expr {[dict get $result current] * 1e3}] \
+        [dict get $result oxide] [dict get $result vce] $status
+}
+
+# Table and figures of one run folder; nothing is printed until every
+# point is measured, so a failure never leaves a figure behind
+proc ::osc::report {folder} {
+    tabulate "osc over VTUNE" \
+        [format "  %7s %8s %10s %8s %10s %8s %8s %8s  %s" \
+            VTUNE/V f/GHz swing/mVpp settle/% startup/ns core/mA vox/V vce/V status] \
+        [analyse $folder] ::osc::line ::osc::figures
 }
 
 # ---------------------------------------------------------------------

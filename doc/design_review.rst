@@ -361,3 +361,131 @@ below with their state in this release.
        all points.
      - benches/osc_post.tcl, tests/osc.test (osc-3.3, 3.4: the cover
        figure set by fmin and by fmax, each in both orders).
+
+5 Review of the layout plan
+===========================
+
+The plan gained the floorplan, the corner rows of the lock, a start-up
+bench of its own and a measured CI budget, and was reviewed against the
+landed schematic. The findings that this release covers are listed
+below. Findings 13, 16 and 17 concern the layout and are taken up with
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 24 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 14
+     - The corner rows for swing and core current were missing from
+       the lock
+     - high
+     - signoff runs a row with mismatch samples at tt alone, so swing
+       and core_current were never judged at slow_hot or fast_cold,
+       where the swing is 0.70 of tt.
+     - The lock holds swing_corners and core_current_corners, the same
+       figures and limits without samples at every corner.
+     - signoff/vco.limits.toml copied from the lock (``signoff lock``
+       passes). The full run of .ci/run lists both rows in values.csv
+       at tt, slow_hot and fast_cold: swing_corners 896.7, 629.1 and
+       1240.1 mVpp, core_current_corners 0.9836, 0.9397 and 1.0392 mA.
+       The two 'tool:' rows and their stand-ins vco-2.5 and vco-2.6 are
+       gone.
+   * - 15
+     - The fault line of the budget had no room for the extracted
+       netlist
+     - high
+     - tail_starve failed the sampled swing row, eight runs one after
+       another on one core, most of the 12 min of the fault line.
+     - tail_starve names swing_corners, three runs.
+     - The faults item of the full run (tail_starve caught on
+       swing_corners) and the CI time of each check, given with each
+       release.
+
+6 Review of the VCO on the schematic
+====================================
+
+The VCO on the schematic and the geometry check were reviewed before
+the layout. The points are listed below with the tests and runs that
+cover them, followed by two findings of the new startup bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 24 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 6.1
+     - Corner rows of swing and core current
+     - high
+     - As finding 14.
+     - As finding 14.
+     - As finding 14. tests/vco.test keeps only the hand comparisons
+       (vco-1.1 to 1.6) and the reads of the locked file (vco-2.1 to
+       2.3).
+   * - 6.2
+     - Start-up read from the seeded operating point
+     - medium
+     - The row is specified from a supply step, and the osc bench read
+       4.3 to 6.1 ns from a seed with the supply on, where the step
+       bench read 6.8 to 10.4 ns.
+     - The lock reads the row from startup.startup_ns. The startup
+       bench runs a supply step and, at the same point, a settled run
+       from the operating point, and counts to 90 % of the settled
+       amplitude (doc/vco.rst section 5.7).
+     - benches/startup.sp and startup_post.tcl, tests/startup.test
+       (startup-1.1 to 1.6 against the analytic growth, 2.1 and 2.2 at
+       89.9 % and 90.1 % of the settled amplitude, 2.3 to 2.6 invalid
+       runs, 3.1 and 3.2 the worst in both orders, 4.1 to 4.8 missing
+       and garbled files). The full run reads the row at every corner.
+   * - 6.3
+     - A widened outer turn passes the geometry check
+     - medium
+     - A track of tank_1n0 widened outward by 1 um over 40 um on the
+       outer top side passed at 20, 65 and 80 % along the side.
+     - The check erodes TopMetal2 inside IND by just over half the
+       width plus a quarter grid step, and any remainder is a widened
+       track.
+     - checks/geometry.py, tests/geometry_check.test (7.0 to 7.7 on
+       copies of the drawn tank_1n0, 8.1 to 8.9 on hand-drawn
+       spirals), doc/spiral.md section 7. A widening shorter along the
+       track than w + 0.5 um is not caught and is a listed miss
+       (geometry_check-7.7).
+   * - 6.4
+     - Phase noise missing from the printed list
+     - low
+     - The stretch row has no bench, and a row under vco:spec would be
+       noted as a row under which nothing fails.
+     - thesp:phase_noise stands in signoff/pending until the pnoise
+       bench exists.
+     - signoff/pending, printed by .ci/run.
+   * - 6.5
+     - Start-up from a supply step is unmet at VTUNE 0.4 V
+     - high
+     - The step kicks the varactor gates about 0.2 V above VB, and they
+       settle over 0.5 us. At VTUNE 0.4 V the step run's swing is 78
+       to 84 % of the settled swing at 60 ns, so 90 % is not reached
+       within 50 ns.
+     - Not fixed. A switch that ties the gates to a stiff copy of VB
+       for the first tens of nanoseconds after power-up is the likely
+       remedy.
+     - The startup row of the full run, unmet and listed in
+       signoff/pending (doc/vco.rst section 5.7).
+   * - 6.6
+     - Gate oxide over 1.2 V after power-up
+     - high
+     - The same kick puts the thin-oxide varactors at 1.71 to 1.90 V
+       at VTUNE 0 after a supply step, until the gates settle. The osc
+       bench starts with the gates at VB and reads 1.146 V at most.
+     - Not fixed. The remedy of 6.5 also serves this.
+     - vox_peak_v of the startup bench, printed by the full run (doc/vco.rst
+       section 5.7). No row of the specification holds it.

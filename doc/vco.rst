@@ -705,7 +705,8 @@ settled within 0.04 %.
      - 1.0218
 
 The rows of the specification, each the worst over the points, are
-listed below with their limits.
+listed below with their limits. The startup row comes from its own
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -730,11 +731,11 @@ listed below with their limits.
      - 896.7
      - 629.1
      - 1240.1
-   * - startup, startup_ns
+   * - startup, startup_ns (startup bench, section 5.7)
      - at most 50 ns
-     - 4.334
-     - 6.147
-     - 3.763
+     - unmet at 0.4 V
+     - unmet at 0.4 V
+     - unmet at 0.4 V
    * - tank_q, q
      - at least 8
      - 12.64
@@ -742,13 +743,12 @@ listed below with their limits.
      - 14.59
 
 signoff judges core_current and swing, whose rows carry mismatch
-samples, on the eight tt samples alone (section 5.2), so their
-slow_hot and fast_cold figures above are printed by the same runs but
-not judged by it. tests/vco.test holds the worst of each at its worst
-corner to the row's locked limit instead: the swing at slow_hot and
-VTUNE 0 (vco-2.5, 629.1 mVpp) and the supply current at fast_cold and
-VTUNE 1.2 V (vco-2.6, 1.0392 mA). signoff/pending keeps this open as a
-tool row.
+samples, on the eight tt samples alone (section 5.2). The rows
+core_current_corners and swing_corners hold the same figures without
+samples at every corner, from the same runs, so the slow_hot and
+fast_cold figures above are judged too. The start-up figures of the
+first table are the osc bench's, counted from the seed with the supply
+on, and no row reads them.
 
 The swing is least at VTUNE 0 at every corner, where the bank is
 largest and its Q lowest, and the tank's parallel resistance is least.
@@ -1103,6 +1103,180 @@ After a power-up the band thus sits up to 63 MHz low for the first
 tens of nanoseconds (slow_hot) and comes within 3.4 MHz of its settled
 place only after about 2 us. A PLL locking from power-up must allow for that.
 Smaller bias resistors would shorten it at the cost of tank Q.
+
+5.7 Start-up from a supply step
+------------------------------
+
+The startup row is read from a supply step by the startup bench
+(benches/startup.sp, measured by benches/startup_post.tcl). Each
+tuning point (VTUNE 0, 0.4 and 1.2 V) runs twice. The settled run is
+the osc bench's transient, 20 ns from the operating point with the
+supply on, and its final amplitude is the settled one. The step run
+starts with every node at 0 V, takes VDD and the 50 uA reference from
+zero to full in 10 ps at t = 0, gives the 30 aC seed 2 ns later and
+runs 60 ns at the 2 ps step. Start-up counts from t = 0 to the time
+after which the step run's envelope stays at or above 90 % of the
+settled amplitude. Both runs follow the osc bench's validity rules
+(section 5), and a step run that ends under 90 % of the settled
+amplitude makes the point invalid, which prints the failing value.
+The 60 ns leave room for a start-up up to the row's 50 ns with the
+last 50 cycles after it.
+
+The level is not taken from the step run's own end, because the
+varactor gates are still settling there (section 5.6). The amplitude
+of the tt step run at VTUNE 0 against the 2 us run of the step bench
+(895.9 mVpp) is listed below, from the same step run cut at each time
+and measured by the osc bench's rules.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record (ns)
+     - Swing at its end (mVpp)
+     - Below the 2 us run
+   * - 20
+     - 875.4
+     - 2.3 %
+   * - 30
+     - 875.8
+     - 2.2 %
+   * - 40
+     - 876.1
+     - 2.2 %
+   * - 60
+     - 876.6
+     - 2.2 %
+
+With the 515 ns time constant of section 5.6 the step run would come
+within 1 % of the 2 us run only after about 400 ns, far beyond a
+transient that CI can afford. The settled run reads 896.7 mVpp, 0.09 %
+above the 2 us run, so its amplitude is taken as the settled one. At
+tt and VTUNE 0 the bench reads a start-up of 7.656 ns against the
+7.705 ns of the 2 us step run, 0.6 % apart, within the 0.11 ns between
+half-cycle peaks of the envelope.
+
+The points of the three corners, from ``signoff sim signoff/vco.toml
+startup --corner tt,slow_hot,fast_cold --schematic``, are listed below.
+The step swing is the step run's at 60 ns, f its frequency over the
+last 50 cycles, and the Vox peak the largest gate-oxide voltage of the
+step run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VTUNE (V)
+     - Settled swing (mVpp)
+     - Step swing (mVpp)
+     - Ratio
+     - f, step (GHz)
+     - f, settled (GHz)
+     - Start-up (ns)
+     - Vox peak (V)
+   * - tt
+     - 0
+     - 896.7
+     - 876.7
+     - 97.8 %
+     - 4.4457
+     - 4.4931
+     - 7.656
+     - 1.8093
+   * - tt
+     - 0.4
+     - 1195.9
+     - 960.9
+     - 80.3 %
+     - 4.6345
+     - 5.0950
+     - over 60
+     - 1.3757
+   * - tt
+     - 1.2
+     - 1557.9
+     - 1541.3
+     - 98.9 %
+     - 5.5528
+     - 5.5937
+     - 5.971
+     - 1.1326
+   * - slow_hot
+     - 0
+     - 629.0
+     - 611.0
+     - 97.1 %
+     - 4.4342
+     - 4.4946
+     - 10.287
+     - 1.7138
+   * - slow_hot
+     - 0.4
+     - 878.3
+     - 684.5
+     - 77.9 %
+     - 4.6676
+     - 5.1812
+     - over 60
+     - 1.2882
+   * - slow_hot
+     - 1.2
+     - 1083.7
+     - 1069.5
+     - 98.7 %
+     - 5.5131
+     - 5.5464
+     - 7.120
+     - 1.1353
+   * - fast_cold
+     - 0
+     - 1240.1
+     - 1219.8
+     - 98.4 %
+     - 4.4476
+     - 4.4812
+     - 6.790
+     - 1.8954
+   * - fast_cold
+     - 0.4
+     - 1558.9
+     - 1312.4
+     - 84.2 %
+     - 4.5958
+     - 4.9661
+     - over 60
+     - 1.4532
+   * - fast_cold
+     - 1.2
+     - 1871.7
+     - 1863.2
+     - 99.5 %
+     - 5.5413
+     - 5.5877
+     - 5.087
+     - 1.1300
+
+At VTUNE 0 and 1.2 V the VCO reaches 90 % of its settled swing within
+10.3 ns of the step. At VTUNE 0.4 V it does not within the record at
+any corner, so the startup row is unmet on the schematic and stays in
+signoff/pending. The supply step lifts each varactor gate with its
+tank node through the coupling MIM, to about 1.05 V at tt against the
+0.84 V of VB, and the gate then settles with the 0.5 us time constant
+of section 5.6. At VTUNE 0 and 1.2 V the bank sits near the ends of
+its tuning curve, where the extra gate voltage changes little. At
+0.4 V it sits on the steep part, so the bank is larger and lossier
+than when settled, the VCO runs 370 to 514 MHz low and its swing
+stays at 78 to 84 % of the settled value.
+
+The same kick sets the gate-oxide voltage after the step. At VTUNE 0
+the gate rides 0.2 V above VB with the full swing on top, and the
+peak reaches 1.71 to 1.90 V, over the 1.2 V class of the thin oxide,
+until the gates have settled. The osc bench, which starts with the
+gates at VB, reads 1.146 V at most (section 5.1). A shorter settling
+of the gate bias after power-up would serve both figures. Smaller bias
+resistors cost tank Q (section 5.6), so the likely remedy is a switch
+that ties the gates to a stiff copy of VB for the first tens of
+nanoseconds after the supply rises. No such circuit is drawn in this
+release.
 
 6 Tank Q
 ========

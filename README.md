@@ -47,7 +47,7 @@ signoff/vco.limits.toml and the starting pending list are copies of the locked s
 
 The spiral cell tank_1n0 and a family of seven spirals at the edges of the drawing grid (doc/spiral.md section 5) are checked by the kit's KLayout DRC and LVS decks through signoff, which holds the leaf cells and the tiler clean. The project runs no DRC deck of its own. Magic cannot extract an inductor, so each cell's extracted netlist is written by `thesp pi`: the inductor2 instance with shunt=0, and the oxide and substrate branches of each port as plain numbers at the substrate resistivity that gives the lowest Q. The family's parameter files and schematics are in tests/cases/, and tests/family.test holds every spiral that `make` draws to a cell of signoff/vco.toml.
 
-The VCO is held on the schematic until it is drawn. Its cells vco (vco/vco.spice), vco_core (vco/vco_core.spice) and varactor (vco/varactor.spice, written by tools/varactor_netlist.tcl) stand in signoff/vco.toml without a layout, and `make` builds the tank spiral's model with the planned tank wiring of vco/wires.txt (`thesp pi -wires`). The osc bench (benches/osc.sp, measured by benches/osc_post.tcl) gives the rows band, core_current, swing and startup, and the tank bench (benches/tank.sp, benches/tank_post.tcl) the row tank_q. signoff holds each on the schematic at tt, slow_hot and fast_cold, except core_current and swing, which carry the eight locked mismatch samples and are judged on those tt samples alone. tests/vco.test holds these two at their worst corner and tuning point to the locked limit, and signoff/pending lists the gap as a tool row. Each row stays in signoff/pending until the layout exists. The varactor, bias, loop, settle and step benches feed no row and are run by `make study`, which also runs the osc bench at the crossings of the locked corners. doc/vco.rst, the VCO datasheet, gives the circuit, its sizes and the figures of these runs, and tests/vco.test also holds the osc and loop benches at one point to hand calculations.
+The VCO is held on the schematic until it is drawn. Its cells vco (vco/vco.spice), vco_core (vco/vco_core.spice) and varactor (vco/varactor.spice, written by tools/varactor_netlist.tcl) stand in signoff/vco.toml without a layout, and `make` builds the tank spiral's model with the planned tank wiring of vco/wires.txt (`thesp pi -wires`). The osc bench (benches/osc.sp, measured by benches/osc_post.tcl) gives the rows band, core_current, swing, core_current_corners and swing_corners, the startup bench (benches/startup.sp, benches/startup_post.tcl) the row startup, from a supply step, and the tank bench (benches/tank.sp, benches/tank_post.tcl) the row tank_q. signoff holds each on the schematic at tt, slow_hot and fast_cold, except core_current and swing, which carry the eight locked mismatch samples and are judged on those tt samples alone; core_current_corners and swing_corners hold the same figures at every corner. Each row stays in signoff/pending until the layout exists, and the startup row is also unmet on the schematic (doc/vco.rst section 5.7). The varactor, bias, loop, settle and step benches feed no row and are run by `make study`, which also runs the osc bench at the crossings of the locked corners. doc/vco.rst, the VCO datasheet, gives the circuit, its sizes and the figures of these runs, and tests/vco.test holds the osc and loop benches at one point to hand calculations.
 
 signoff/vco.toml also holds the planted faults that its faults item must catch, each a patch in tests/faults/ that signoff applies to a copy of the project. The table below lists them.
 
@@ -55,7 +55,7 @@ signoff/vco.toml also holds the planted faults that its faults item must catch, 
 |---|---|---|
 | shorted_turn | the tiler bridges two turns; the tank spiral is remade | make the geometry check report a shorted turn |
 | varactor_band | every varactor finger widened from 8 to 12 um | fail spec:band |
-| tail_starve | eight of the sixteen tail copies removed | fail spec:swing while the VCO still oscillates |
+| tail_starve | eight of the sixteen tail copies removed | fail spec:swing_corners while the VCO still oscillates |
 
 ## 4 Continuous integration
 
