@@ -1082,10 +1082,10 @@ start-up counts from the step, and the supply reaches 90 % at 9 ps.
      - 4.4812
 
 Each f is read over 50 cycles from the named time, each gate voltage
-is the mean of XVP's gate over the same cycles. The VCO starts from
-the step at every corner, at most 10.4 ns after it against the
-startup row's 50 ns, and its swing at 2 us lies within 0.2 % of the
-osc bench's. At tt the gate's excess over VB falls from 102.9 mV at
+is the mean of XVP's gate over the same cycles. At VTUNE 0 the VCO
+starts from the step at every corner, at most 10.4 ns after it
+against the startup row's 50 ns, and its swing at 2 us lies within
+0.2 % of the osc bench's. At VTUNE 0.4 V it does not (section 5.7). At tt the gate's excess over VB falls from 102.9 mV at
 400 ns to 32.1 mV at 1 us, a time constant of 515 ns, and 5.7 mV is
 left at 2 us. The frequency rises by 306 MHz per volt of that excess
 (1 us to 2 us), so the 1.9 MHz by which the step bench reads below the
@@ -1099,9 +1099,10 @@ tt, 533.2 ns at slow_hot and 399.3 ns at fast_cold. The hand figure is
 one; what it leaves out was not separated. A factor of 2 in R or C
 would show as 100 %.
 
-After a power-up the band thus sits up to 63 MHz low for the first
-tens of nanoseconds (slow_hot) and comes within 3.4 MHz of its settled
-place only after about 2 us. A PLL locking from power-up must allow for that.
+After a power-up the band at VTUNE 0 thus sits up to 63 MHz low for
+the first tens of nanoseconds (slow_hot) and comes within 3.4 MHz of
+its settled place only after about 2 us. At VTUNE 0.4 V it sits 370
+to 514 MHz low at 60 ns (section 5.7). A PLL locking from power-up must allow for that.
 Smaller bias resistors would shorten it at the cost of tank Q.
 
 5.7 Start-up from a supply step
@@ -1125,7 +1126,7 @@ last 50 cycles after it.
 The level is not taken from the step run's own end, because the
 varactor gates are still settling there (section 5.6). The amplitude
 of the tt step run at VTUNE 0 against the 2 us run of the step bench
-(895.9 mVpp) is listed below, from the same step run cut at each time
+(895.9 mVpp) is listed below, from a 60 ns step run cut at each time
 and measured by the osc bench's rules.
 
 .. list-table::
@@ -1149,11 +1150,42 @@ and measured by the osc bench's rules.
 
 With the 515 ns time constant of section 5.6 the step run would come
 within 1 % of the 2 us run only after about 400 ns, far beyond a
-transient that CI can afford. The settled run reads 896.7 mVpp, 0.09 %
-above the 2 us run, so its amplitude is taken as the settled one. At
-tt and VTUNE 0 the bench reads a start-up of 7.656 ns against the
-7.705 ns of the 2 us step run, 0.6 % apart, within the 0.11 ns between
-half-cycle peaks of the envelope.
+transient that CI can afford. The settled run's amplitude is taken as
+the settled one instead. It is compared below with 2 us step runs at
+tt at each tuning point, made outside CI with the step bench's
+transient and VTUNE set in a copy of the deck. The 2 us start-up is
+the first time that V(OUTP) - V(OUTN) reaches 90 % of its peak in the
+last 10 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VTUNE (V)
+     - Settled run (mVpp)
+     - 2 us run (mVpp)
+     - Start-up, bench (ns)
+     - Start-up, 2 us run (ns)
+   * - 0
+     - 896.7
+     - 895.9
+     - 7.656
+     - 7.705
+   * - 0.4
+     - 1195.9
+     - 1188.2
+     - over 60
+     - 408.1
+   * - 1.2
+     - 1557.9
+     - 1557.9
+     - 5.971
+     - 6.016
+
+The settled amplitude lies within 0.7 % of the 2 us run at every
+point. At 0.4 V the 2 us run is still rising at its end (1179.8 mVpp
+at 1.5 us), so the gap there is the unsettled gate. The start-ups at
+0 and 1.2 V agree within 0.05 ns, under the 0.11 ns between half-cycle
+peaks of the envelope.
 
 The points of the three corners, from ``signoff sim signoff/vco.toml
 startup --corner tt,slow_hot,fast_cold --schematic``, are listed below.
@@ -1265,7 +1297,9 @@ of section 5.6. At VTUNE 0 and 1.2 V the bank sits near the ends of
 its tuning curve, where the extra gate voltage changes little. At
 0.4 V it sits on the steep part, so the bank is larger and lossier
 than when settled, the VCO runs 370 to 514 MHz low and its swing
-stays at 78 to 84 % of the settled value.
+stays at 78 to 84 % of the settled value. The 2 us step runs at 0.4 V
+reach 90 % of their swing at 2 us after 408.1 ns at tt, 498.6 ns at
+slow_hot and 238.7 ns at fast_cold, 5 to 10 times the row's 50 ns.
 
 The same kick sets the gate-oxide voltage after the step. At VTUNE 0
 the gate rides 0.2 V above VB with the full swing on top, and the
@@ -1371,9 +1405,9 @@ release read under them.
        5.012 GHz. At slow_hot VTUNE 0 is invalid and every figure fails
    * - tail_starve
      - eight of the sixteen tail copies removed, the tail halved
-     - swing
-     - swing_mvpp 374.9 to 391.3 over the eight tt samples, every point
-       oscillating and settled
+     - swing_corners
+     - swing_mvpp 387.0 at tt, 376.3 at slow_hot and VTUNE 0.4 V,
+       531.3 at fast_cold
 
 Both faults are caught by their rows (faults item, 3 of 3). Under
 varactor_band the band falls to 3.93 to 5.01 GHz. At slow_hot and
@@ -1381,12 +1415,16 @@ VTUNE 0 the slower start-up (10.2 ns) ends after the last 50 cycles
 begin (7.1 ns), so that point is invalid and the corner prints failing
 values. The catch at tt and fast_cold comes from the band itself.
 
-The swing row runs on the eight mismatch samples at tt, so the
-tail_starve fault is read there. With the tail halved to 0.4 mA every
-point of every sample oscillates, settles within 0.08 % and reads 4.45
-to 5.59 GHz, and the worst swing of each sample, at VTUNE 0, lies
-between 374.9 and 391.3 mVpp. The catch therefore comes from the swing
-row, not from the validity rules.
+The tail_starve fault names swing_corners, three runs, where the
+sampled swing row would take eight. With the tail halved to 0.5 mA of
+supply every point at tt oscillates and settles, and the worst swing,
+387.0 mVpp at VTUNE 0, fails the row. At slow_hot the point at VTUNE 0
+is still growing at the end of the 20 ns record and prints the
+failing value, while VTUNE 0.4 V settles at 376.3 mVpp, under the
+limit too. fast_cold holds at 531.3 mVpp. The catch therefore comes
+from the swing itself at two corners, not from the validity rules
+alone. In the full run of the previous release the fault was read on
+the eight tt samples of the swing row, at 374.9 to 391.3 mVpp.
 
 
 8 Open items
@@ -1401,8 +1439,8 @@ holds stand in signoff/pending.
    * - Item
      - State
    * - Layout
-     - The VCO is not drawn. Every row holds on the schematic only, and
-       area is not measured.
+     - The VCO is not drawn. Every row but startup holds on the
+       schematic only, and area is not measured.
    * - Phase noise
      - The pnoise bench is not built. The row is a stretch row and gates
        nothing.
@@ -1412,8 +1450,8 @@ holds stand in signoff/pending.
        row holds there (section 5.5). The crossings of passives against
        transistors have not run (thesp:crossings).
    * - Oxide margin
-     - The bank's peak oxide voltage reaches 1.146 V at fast_cold, 4.5 %
-       below the 1.2 V class. A larger swing after layout, or a
+     - In steady oscillation the bank's peak oxide voltage reaches
+       1.146 V at fast_cold, 4.5 % below the 1.2 V class. A larger swing after layout, or a
        crossing with more supply, would take it closer.
    * - Tank Q margin
      - 11 % at slow_hot and VTUNE 0, against a spiral that may be 15 %
@@ -1421,15 +1459,18 @@ holds stand in signoff/pending.
    * - Wire capacitance
      - Not in the schematic. The high band edge leaves 101.7 fF per side
        for it (section 3.4).
-   * - Supply step
-     - The osc bench, which signoff runs, starts from the operating
-       point with the supply on and a thermal-size seed, since after a
-       supply step the varactor gates settle over about 2 us (section
-       5.6), far past a transient that CI can afford. The step bench
-       shows start-up from a step within 10.4 ns at the three corners,
-       outside CI only.
+   * - Start-up from a supply step
+     - The startup row is unmet on the schematic. At VTUNE 0.4 V the
+       swing stays at 78 to 84 % of its settled value 60 ns after the
+       step, because the varactor gates settle to VB over about 0.5 us
+       (section 5.7). A power-up assist for the gate bias is not drawn.
+   * - Oxide after power-up
+     - After a supply step the gate-oxide voltage of the thin-oxide
+       bank reaches 1.71 to 1.90 V at VTUNE 0 until the gates settle,
+       over the 1.2 V class (section 5.7). No row holds it.
    * - Record length
-     - The 20 ns record leaves 2.7 ns between the end of start-up
-       (6.1 ns) and the start of the last 50 cycles at slow_hot and
-       VTUNE 0. A start-up slower by that much, after layout, would
-       make the point invalid, as it does under varactor_band.
+     - The osc bench's 20 ns record leaves 2.7 ns between the end of
+       start-up from the seed (6.1 ns) and the start of the last 50
+       cycles at slow_hot and VTUNE 0. A start-up slower by that much,
+       after layout, would make the point invalid, as it does under
+       varactor_band.
