@@ -46,8 +46,8 @@ ISEED outn  outp  pwl(0 0 {seed_at} 0 {seed_at + 0.5p} 60u {seed_at + 1p} 0)
 * datasheet, section 5.6). Until then the step run's amplitude stays
 * below the settled one, by 2 % at VTUNE 0 and about 20 % at 0.4 V, so
 * start-up is counted to 90 % of the settled run's amplitude and not of
-* the step run's own. The 60 ns step run reads a start-up up to the
-* row's 50 ns with the last 50 cycles after it.
+* the step run's own. The 62 ns step run reads a start-up up to the
+* row's 50 ns with the last 50 cycles at 4.4 GHz after it.
 *
 * alterparam needs a reset, and a reset drops an alter, so VTUNE is set
 * after each reset.
@@ -72,7 +72,7 @@ foreach vtune_volts $points
     else
       alterparam stepped = 1
       alterparam seed_at = 2n
-      set stop = 60n
+      set stop = 62n
       set data = startup.dat
     end
     reset

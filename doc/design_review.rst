@@ -473,7 +473,7 @@ cover them, followed by two findings of the new startup bench.
      - high
      - The step kicks the varactor gates about 0.2 V above VB, and they
        settle over 0.5 us. At VTUNE 0.4 V the step run's swing is 78
-       to 84 % of the settled swing at 60 ns, so 90 % is not reached
+       to 84 % of the settled swing at 62 ns, so 90 % is not reached
        within 50 ns.
      - Not fixed. A switch that ties the gates to a stiff copy of VB
        for the first tens of nanoseconds after power-up is the likely

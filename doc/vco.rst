@@ -1101,9 +1101,10 @@ would show as 100 %.
 
 After a power-up the band at VTUNE 0 thus sits up to 63 MHz low for
 the first tens of nanoseconds (slow_hot) and comes within 3.4 MHz of
-its settled place only after about 2 us. At VTUNE 0.4 V it sits 370
-to 514 MHz low at 60 ns (section 5.7). A PLL locking from power-up must allow for that.
-Smaller bias resistors would shorten it at the cost of tank Q.
+its settled place only after about 2 us. At VTUNE 0.4 V it sits 369
+to 512 MHz low at 62 ns (section 5.7). A PLL locking from power-up
+must allow for that. Smaller bias resistors would shorten it at the
+cost of tank Q.
 
 5.7 Start-up from a supply step
 ------------------------------
@@ -1115,13 +1116,13 @@ the osc bench's transient, 20 ns from the operating point with the
 supply on, and its final amplitude is the settled one. The step run
 starts with every node at 0 V, takes VDD and the 50 uA reference from
 zero to full in 10 ps at t = 0, gives the 30 aC seed 2 ns later and
-runs 60 ns at the 2 ps step. Start-up counts from t = 0 to the time
+runs 62 ns at the 2 ps step. Start-up counts from t = 0 to the time
 after which the step run's envelope stays at or above 90 % of the
 settled amplitude. Both runs follow the osc bench's validity rules
 (section 5), and a step run that ends under 90 % of the settled
 amplitude makes the point invalid, which prints the failing value.
-The 60 ns leave room for a start-up up to the row's 50 ns with the
-last 50 cycles after it.
+The 62 ns leave room for a start-up up to the row's 50 ns with the
+last 50 cycles at 4.4 GHz after it.
 
 The level is not taken from the step run's own end, because the
 varactor gates are still settling there (section 5.6). The amplitude
@@ -1173,7 +1174,7 @@ last 10 ns.
    * - 0.4
      - 1195.9
      - 1188.2
-     - over 60
+     - over 62
      - 408.1
    * - 1.2
      - 1557.9
@@ -1189,7 +1190,7 @@ peaks of the envelope.
 
 The points of the three corners, from ``signoff sim signoff/vco.toml
 startup --corner tt,slow_hot,fast_cold --schematic``, are listed below.
-The step swing is the step run's at 60 ns, f its frequency over the
+The step swing is the step run's at 62 ns, f its frequency over the
 last 50 cycles, and the Vox peak the largest gate-oxide voltage of the
 step run.
 
@@ -1210,25 +1211,25 @@ step run.
      - 896.7
      - 876.7
      - 97.8 %
-     - 4.4457
+     - 4.4458
      - 4.4931
      - 7.656
      - 1.8093
    * - tt
      - 0.4
      - 1195.9
-     - 960.9
-     - 80.3 %
-     - 4.6345
+     - 961.6
+     - 80.4 %
+     - 4.6358
      - 5.0950
-     - over 60
+     - over 62
      - 1.3757
    * - tt
      - 1.2
      - 1557.9
-     - 1541.3
+     - 1541.4
      - 98.9 %
-     - 5.5528
+     - 5.5530
      - 5.5937
      - 5.971
      - 1.1326
@@ -1237,52 +1238,52 @@ step run.
      - 629.0
      - 611.0
      - 97.1 %
-     - 4.4342
+     - 4.4344
      - 4.4946
      - 10.287
      - 1.7138
    * - slow_hot
      - 0.4
      - 878.3
-     - 684.5
-     - 77.9 %
-     - 4.6676
+     - 685.0
+     - 78.0 %
+     - 4.6689
      - 5.1812
-     - over 60
+     - over 62
      - 1.2882
    * - slow_hot
      - 1.2
      - 1083.7
-     - 1069.5
+     - 1069.6
      - 98.7 %
-     - 5.5131
+     - 5.5132
      - 5.5464
      - 7.120
      - 1.1353
    * - fast_cold
      - 0
      - 1240.1
-     - 1219.8
+     - 1219.9
      - 98.4 %
-     - 4.4476
+     - 4.4477
      - 4.4812
      - 6.790
      - 1.8954
    * - fast_cold
      - 0.4
      - 1558.9
-     - 1312.4
-     - 84.2 %
-     - 4.5958
+     - 1313.5
+     - 84.3 %
+     - 4.5971
      - 4.9661
-     - over 60
+     - over 62
      - 1.4532
    * - fast_cold
      - 1.2
      - 1871.7
      - 1863.2
      - 99.5 %
-     - 5.5413
+     - 5.5415
      - 5.5877
      - 5.087
      - 1.1300
@@ -1296,10 +1297,11 @@ tank node through the coupling MIM, to about 1.05 V at tt against the
 of section 5.6. At VTUNE 0 and 1.2 V the bank sits near the ends of
 its tuning curve, where the extra gate voltage changes little. At
 0.4 V it sits on the steep part, so the bank is larger and lossier
-than when settled, the VCO runs 370 to 514 MHz low and its swing
-stays at 78 to 84 % of the settled value. The 2 us step runs at 0.4 V
-reach 90 % of their swing at 2 us after 408.1 ns at tt, 498.6 ns at
-slow_hot and 238.7 ns at fast_cold, 5 to 10 times the row's 50 ns.
+than when settled, the VCO runs 369 to 512 MHz low and its swing
+stays at 78 to 84 % of the settled value at 62 ns. The 2 us step
+runs at 0.4 V reach 90 % of their swing at 2 us after 408.1 ns at tt,
+498.6 ns at slow_hot and 238.7 ns at fast_cold, 5 to 10 times the
+row's 50 ns.
 
 The same kick sets the gate-oxide voltage after the step. At VTUNE 0
 the gate rides 0.2 V above VB with the full swing on top, and the
@@ -1461,7 +1463,7 @@ holds stand in signoff/pending.
        for it (section 3.4).
    * - Start-up from a supply step
      - The startup row is unmet on the schematic. At VTUNE 0.4 V the
-       swing stays at 78 to 84 % of its settled value 60 ns after the
+       swing stays at 78 to 84 % of its settled value 62 ns after the
        step, because the varactor gates settle to VB over about 0.5 us
        (section 5.7). A power-up assist for the gate bias is not drawn.
    * - Oxide after power-up
