@@ -23,9 +23,17 @@ REPORTS := doc/paper_check.rst
 SOURCES := $(wildcard thesp/*.tcl) $(THESP)
 LEAVES  := $(wildcard layout/leaf/*.mag) layout/markers.py
 
-.PHONY: all test signoff study clean
+# VCO core, netlists and layouts from one sizes file
+VCO_SIZES    := vco/sizes.txt
+VCO_NETLISTS := vco/varactor.spice vco/vco_core.spice
+VCO_GDS      := $(BUILD)/layout/varactor.gds $(BUILD)/layout/vco_core.gds
+VCO_SCRIPTS  := layout/kit.py layout/varactor.py layout/pair.py layout/bias.py layout/vco_core.py
+EXTRACTED    := $(BUILD)/extracted/vco_core.spice $(BUILD)/extracted/varactor.spice
+CORE_STUDY   := $(BUILD)/vco/vco_study.spice
 
-all: $(PI) $(GDS) $(GEOMETRY) $(PLOTS) $(REPORTS)
+.PHONY: all vco test signoff study study-core clean
+
+all: $(PI) $(GDS) $(GEOMETRY) $(PLOTS) $(REPORTS) $(VCO_NETLISTS) $(VCO_GDS) $(EXTRACTED) $(CORE_STUDY)
 
 .SECONDEXPANSION:
 
@@ -75,6 +83,32 @@ $(BUILD)/layout/%.geometry: $(BUILD)/layout/%.gds $$(call params,$$*) checks/geo
 	mv $@.part $@
 
 # ---------------------------------------------------------------------
+#  VCO core
+# ---------------------------------------------------------------------
+
+# The netlists are committed, and rewritten here whenever the sizes
+# file changes, so a patched sizes file moves schematic and layout alike.
+vco: $(VCO_NETLISTS) $(VCO_GDS)
+
+$(VCO_NETLISTS) &: $(VCO_SIZES) tools/vco_netlist.tcl
+	tclsh tools/vco_netlist.tcl $(VCO_SIZES) vco
+
+$(BUILD)/layout/varactor.gds: $(VCO_SIZES) layout/kit.py layout/varactor.py
+	klayout -b -r layout/varactor.py -rd sizes=$(VCO_SIZES) -rd out=$@
+
+$(BUILD)/layout/vco_core.gds: $(VCO_SIZES) $(VCO_SCRIPTS)
+	klayout -b -r layout/vco_core.py -rd sizes=$(VCO_SIZES) -rd out=$@
+
+# The core's RC extraction, matched to its schematic, for the tests and
+# for study runs of the VCO on it (tools/core_study.tcl)
+$(EXTRACTED) &: $(VCO_GDS) $(VCO_NETLISTS) signoff/vco.toml
+	signoff extract signoff/vco.toml vco_core varactor
+
+$(CORE_STUDY): $(BUILD)/extracted/vco_core.spice vco/vco.spice tools/core_study.tcl
+	mkdir -p $(dir $@)
+	tclsh tools/core_study.tcl $< vco/vco.spice $@
+
+# ---------------------------------------------------------------------
 #  Paper check
 # ---------------------------------------------------------------------
 
@@ -102,6 +136,14 @@ L_CROSSINGS := 948 900
 $(BUILD)/thesp/tank_1n0_l%_pi.lib: $(BUILD)/thesp/tank_1n0_pi.lib
 	awk -v scale=0.$* 'NR == 4 { print "* L1 scaled by " scale " by the Makefile, for a crossing." } \
 	    $$1 == "L1" { $$4 = sprintf("%.6g", $$4 * scale) } { print }' $< > $@
+
+# The VCO on the extracted core, the spirals on their pi model with the
+# planned wiring: the osc, tank, startup and varactor benches into
+# build/study/core.
+study-core: $(CORE_STUDY) $(BUILD)/thesp/tank_1n0_pi.lib
+	signoff sim signoff/vco.toml osc tank startup --corner $(STUDY_CORNERS) --samples 0 \
+	    -D vco_schematic=$(CORE_STUDY) -j 3 --out $(BUILD)/study/core
+	signoff sim signoff/vco.toml varactor --corner $(STUDY_CORNERS) -j 3 --out $(BUILD)/study/core_bank
 
 study: $(BUILD)/thesp/tank_1n0_pi.lib $(L_CROSSINGS:%=$(BUILD)/thesp/tank_1n0_l%_pi.lib)
 	signoff sim signoff/vco.toml varactor tank bias loop settle --corner $(STUDY_CORNERS) --schematic -j 2 --out $(BUILD)/study

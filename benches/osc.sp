@@ -61,10 +61,12 @@ set wr_singlescale
 set points = ( 0 0.4 1.2 )
 echo $points > osc_points.txt
 
+* 24 ns: at slow_hot and VTUNE 0 the schematic starts in 8.6 ns, and
+* its last 50 cycles at 4.1 GHz must begin after that
 save outp outn vtune xdut.xcore.tail xdut.xcore.xvp.g xdut.xcore.xvn.g vdd#branch
 foreach vtune_volts $points
   alter vtune dc = $vtune_volts
-  tran 2p 20n 0 2p
+  tran 2p 24n 0 2p
   let vd = v(outp) - v(outn)
   let supply = -i(vdd)
   let oxide_p = v(xdut.xcore.xvp.g) - v(vtune)

@@ -46,8 +46,13 @@ ISEED outn  outp  pwl(0 0 {seed_at} 0 {seed_at + 0.5p} 60u {seed_at + 1p} 0)
 * datasheet, section 5.6). Until then the step run's amplitude stays
 * below the settled one, by 2 % at VTUNE 0 and about 20 % at 0.4 V, so
 * start-up is counted to 90 % of the settled run's amplitude and not of
-* the step run's own. The 62 ns step run reads a start-up up to the
-* row's 50 ns with the last 50 cycles at 4.4 GHz after it.
+* the step run's own. The 63 ns step run reads a start-up up to the
+* row's 50 ns with the last 50 cycles at 4.1 GHz after it, and the
+* 24 ns settled run a start-up of 8.6 ns (slow_hot, VTUNE 0) as the
+* osc bench does.
+*
+* Both runs take a 4 ps step, twice the osc bench's. The envelope needs
+* less than the frequency, and this bench runs four times as long.
 *
 * alterparam needs a reset, and a reset drops an alter, so VTUNE is set
 * after each reset.
@@ -67,17 +72,17 @@ foreach vtune_volts $points
     if $stepped_run = 0
       alterparam stepped = 0
       alterparam seed_at = 0.5p
-      set stop = 20n
+      set stop = 24n
       set data = settled.dat
     else
       alterparam stepped = 1
       alterparam seed_at = 2n
-      set stop = 62n
+      set stop = 63n
       set data = startup.dat
     end
     reset
     alter vtune dc = $vtune_volts
-    tran 2p $stop 0 2p
+    tran 4p $stop 0 4p
     let vd = v(outp) - v(outn)
     let supply = -i(vdd)
     let oxide_p = v(xdut.xcore.xvp.g) - v(vtune)

@@ -368,8 +368,9 @@ below with their state in this release.
 The plan gained the floorplan, the corner rows of the lock, a start-up
 bench of its own and a measured CI budget, and was reviewed against the
 landed schematic. The findings that this release covers are listed
-below. Findings 13, 16 and 17 concern the layout and are taken up with
-it.
+below. Findings 13, 16 and 17 concern the layout. Finding 13 and the
+part of finding 17 that lies in the core are covered with the core's
+layout. Finding 16 and the rest of finding 17 come with the top cell.
 
 .. list-table::
    :header-rows: 1
@@ -406,6 +407,36 @@ it.
      - The faults item of the full run (tail_starve caught on
        swing_corners) and the CI time of each check, given with each
        release.
+   * - 13
+     - The circuit faults stop being caught once the VCO has a layout
+     - high
+     - varactor_band patched only the netlist generator and
+       tail_starve only vco/vco_core.spice, so after layout every run
+       of their rows would simulate a netlist that no longer matches
+       the schematic, an error and no catch.
+     - vco/sizes.txt is the one source of both views.
+       tools/vco_netlist.tcl writes the netlists and layout/vco_core.py
+       draws the core from it, and both faults patch that file and
+       rebuild with ``make vco``.
+     - tests/varactor.test varactor-5.8 and tests/core.test core-1.2 and
+       core-1.3 (one edit of the sizes file moves the netlist and the
+       layout), and the faults item of the full run. The rows still
+       simulate the schematic until the top cell is drawn.
+   * - 17
+     - The tank wiring inside the core has no inductance in any
+       netlist (the core's part)
+     - medium
+     - The tank current runs on from the lead ends through the
+       coupling MIMs and banks and across the VTUNE strap, and the
+       core's extraction holds R and C only.
+     - The banks and the fixed MIM sit at the lead ends, and
+       vco/wires.txt lists the drop to each bank and the VTUNE strap
+       between them (doc/vco.rst section 4.2), so the Greenhouse sum
+       covers the loop inside the core.
+     - tests/wires.test wires-6.1 (one lead against a hand calculation)
+       and wires-6.2 (the listed loop is closed and holds the core's
+       segments), tests/greenhouse.test greenhouse-4.5 and 4.6 (the
+       collinear leads), and the loop table of doc/vco.rst section 4.2.
 
 6 Review of the VCO on the schematic
 ====================================

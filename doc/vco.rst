@@ -333,7 +333,7 @@ high edge 346 MHz or more.
 
 The spiral's inductance is uncertain by more than this margin
 (Thesp architecture, section 6.2). Scaled by the square root of the side's
-inductance, with the 123.2 pH of planned wiring held (section 4), the
+inductance, with the 123.2 pH of the earlier plan's wiring held, the
 highest fmin rises from 4.4946 GHz to 4.602 GHz with the spiral at the
 Greenhouse estimate (5.2 % below Mohan) and to 4.709 GHz with it 10 %
 below Mohan, so the low edge holds in both. A lower L raises fmax, on
@@ -560,19 +560,82 @@ schematic carries no resistor for it. The extraction of the drawn bank
 adds the metal and vias from the coupling MIM to the gate contacts,
 and nothing for the fingers themselves.
 
-4 Tank wiring
-=============
+4 Floorplan and tank wiring
+===========================
 
-The differential tank current also runs through the output leads and
-the VDD link between the spirals. Until the VCO is drawn, these wires
-are planned in vco/wires.txt, with both spirals mirrored about the core and
-100 um between their IND regions, 20 um wide TopMetal2 leads of 50 um
-from the core to each LA, and a link of 268 um with its two drops
-joining the LB leads to VDD, 418 um of wire in all. ``thesp pi`` reads
-the file, sums the partial self and mutual inductance of its segments
-by the Greenhouse method and adds half of the loop to each spiral's
-series branch. The figures below are from the model that ``make``
-writes (build/thesp/tank_1n0_pi.lib).
+4.1 Floorplan
+-------------
+
+The two tank spirals are turned so that their lead edges face the
+symmetry axis x = 0, and the core sits in the gap between them. Each
+spiral cell is placed mirrored about its diagonal (KLayout M45 on the
+right, R90 on the left), so that its IND region of 242.5 by 274.5 um
+lies 274.5 um wide and 242.5 um tall, LA 20 um and LB 84 um above the
+lower edge. The origin is the axis at the lower edge of the IND regions.
+The blocks of the floorplan are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - x (um)
+     - y (um)
+   * - left spiral, IND region
+     - -388.5 to -114
+     - 0 to 242.5
+   * - right spiral, IND region
+     - 114 to 388.5
+     - 0 to 242.5
+   * - core (vco_core)
+     - -84 to 84
+     - 0 to 242
+   * - varactor cells, coupling MIMs
+     - -84 to -12 and 12 to 84
+     - 0 to 72
+   * - HBT pair
+     - -11 to 11
+     - 50 to 72
+   * - fixed MIM
+     - -4.3 to 4.3
+     - 15.7 to 24.3
+   * - tail mirror and gate bias
+     - -79 to 79
+     - 100 to 242
+   * - output leads, TopMetal2, 20 um
+     - 13 to 114 and its mirror
+     - 10 to 30
+   * - VDD link, TopMetal2, 20 um
+     - -114 to 114
+     - 74 to 94
+
+The top cell's bounding box is 777 by 242.5 um, 188,423 um2, against
+the area row's 250,000 um2 and the 200,000 um2 aimed at. The core keeps
+30 um, the spiral's track width, from each IND region. The spirals
+stand 228 um apart where the earlier plan put them 100 um apart below
+a core strip. That strip would have been 588 by about 386 um (227,000
+um2) with the two 70 um coupling MIMs in a row, and its VDD link
+crossed both leads. Here the leads and the link run side by side, 64 um
+apart, and nothing crosses, so the floorplan needs no bridge.
+
+4.2 Tank wiring
+---------------
+
+The differential tank current runs from the right bank along the output
+lead to the right spiral's LA, out of its LB, across the VDD link into
+the left spiral's LB, and from its LA along the left lead to the left
+bank. Inside the core it drops from each lead through the coupling
+MIM's plates to its bank and crosses the axis on the Metal3 VTUNE strap
+between the banks. The lead ends and the banks sit at x = +-13 to 34,
+so the path inside the core is 25 um down each side and 47 um across.
+The fixed MIM lies on the axis between the two lead ends. vco/wires.txt
+lists every segment of this loop (state planned), the three inside the
+core as lines of the leads' width. ``thesp pi`` sums their partial self
+and mutual inductance by the Greenhouse method and adds half of the
+loop to each spiral's series branch. The two leads lie on one line, and
+their mutual term takes the strip's own geometric mean distance,
+e^-1.5 w (tests/greenhouse.test greenhouse-4.5 holds it to the
+collinear filament formula). The figures below are from the model that
+``make`` writes (build/thesp/tank_1n0_pi.lib).
 
 .. list-table::
    :header-rows: 1
@@ -580,23 +643,68 @@ writes (build/thesp/tank_1n0_pi.lib).
    * - Quantity
      - Loop
      - Per spiral
+   * - Length
+     - 604.5 um
+     - 302.3 um
    * - Inductance
-     - 246.3 pH
-     - 123.2 pH
+     - 208.3 pH
+     - 104.1 pH
    * - Resistance at 5 GHz
-     - 0.5915 ohm
-     - 0.2958 ohm
+     - 0.7161 ohm
+     - 0.3580 ohm
    * - Resistance at DC
-     - 0.2299 ohm
-     - 0.1150 ohm
+     - 0.2783 ohm
+     - 0.1392 ohm
 
-The wiring adds 12.4 % to the spiral's 0.991 nH. The planned wires
-carry their whole resistance at 5 GHz in the model. Once Magic extracts
-the drawn wires with their DC resistance, the model takes only the
-skin-effect excess over DC (design review finding 11), so the
-resistance is held once. The wires' capacitance is not in the model.
-It comes with the extraction of the drawn top cell, and section 3.4
-gives the room that the high band edge leaves for it.
+The loop is 108 um longer than the plan's 496 um, yet 38 pH lower,
+because the leads and the link now run in opposite directions 64 um
+apart. The wiring adds 10.5 % to the spiral's 0.991 nH. The planned
+wires carry their whole resistance at 5 GHz in the model. The wires'
+capacitance is not in the model. It comes with the extraction of the
+drawn top cell.
+
+4.3 Band on the new wiring
+--------------------------
+
+With the new wiring the side's inductance falls from 1.1146 to
+1.0956 nH (1.7 %), so the band moves up by about 0.9 %. The osc bench on
+the schematic (``signoff sim signoff/vco.toml osc --corner
+tt,slow_hot,fast_cold --schematic``, build/study/wires2) read the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin (GHz)
+     - fmax (GHz)
+     - cover_mhz
+     - swing_mvpp
+     - core_ma
+   * - tt
+     - 4.5301
+     - 5.6459
+     - 269.9
+     - 855.4
+     - 0.9810
+   * - slow_hot
+     - 4.5299
+     - 5.5931
+     - 270.1
+     - 595.8
+     - 0.9360
+   * - fast_cold
+     - 4.5193
+     - 5.6425
+     - 280.7
+     - 1187.6
+     - 1.0384
+
+The low edge keeps 270 MHz of cover and the high edge 393 MHz or more.
+The fixed MIM was kept at 112 fF before drawing, since the layout adds
+capacitance and moves both edges down. The swing falls 4 to 5 % with
+the longer loop's resistance. The tables of section 5 were made with
+the wiring of the earlier plan (246.3 pH), as section 5.1 states.
 
 5 Oscillation
 =============
@@ -1007,7 +1115,7 @@ tank Q at slow_hot of 9.16 with L 5.2 % low and 8.68 with L 10 % low
 stays while its L falls. The crossings of passives against
 transistors (slow spiral and capacitors with fast transistors, and the
 reverse) have not been run: they need corners that mix the kit's
-model sections, which the locked corners do not hold (section 8).
+model sections, which the locked corners do not hold (section 9).
 
 5.6 Supply step
 ---------------
@@ -1385,7 +1493,213 @@ slow_hot row point from 8.80 to 9.50, at twice the finger
 count and so about twice the transient's run time. The second lever is
 the wiring, whose 0.296 ohm per side is 22 % of the spiral's 1.34 ohm.
 
-7 Planted faults
+7 Core layout and extraction
+============================
+
+7.1 Layout
+----------
+
+The core cell vco_core is drawn by layout/vco_core.py in KLayout's
+batch mode from vco/sizes.txt, the file from which tools/vco_netlist.tcl
+writes vco/varactor.spice and vco/vco_core.spice, so one edit of a size
+or a count moves the netlist and the layout alike (tests/varactor.test
+varactor-5.8, tests/core.test core-1.1 to 1.3). The kit's PCells
+(rfnmos, nmos, cmim, rhigh) and its npn13G2 cell from sg13g2_pr.gds are
+placed and wired by the project's scripts. The subcells are listed
+below, with their place in the core's coordinates of section 4.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Script
+     - Contents
+     - Place (um)
+   * - varactor
+     - layout/varactor.py
+     - coupling cmim 70 by 70 um (TopMetal1 plate OUT, Metal5 plate G),
+       six rfnmos PCells of 15 fingers (8 by 0.13 um) in a 3 by 2 array
+       under the MIM at its inner edge, gate and guard rings, one
+       Metal1-to-Metal5 stack per PCell to the plate, rhigh 0.5 by
+       7.5 um to VB
+     - x 12 to 83.6, mirrored to -83.6 to -12, y 0.4 to 72
+   * - vco_pair
+     - layout/pair.py
+     - two npn13G2 mirrored about the axis, substrate rings contacted
+       to VSS, emitters joined at the axis to TAIL, bases crossing to
+       the far collector on Metal3 and Metal4, collectors stacked up
+       to TopMetal1 at the cell's sides
+     - x -11 to 11, y 54 to 72
+   * - vco_bias
+     - layout/bias.py
+     - one row of 21 nmos PCells (14 by 0.5 um, 2 gates): the
+       reference in the middle, eight outputs each side and two dummies
+       at each end, inside a substrate-tie ring; the rhigh divider and
+       the 20 um cmim
+     - x -79 to 79, y 100 to 242
+   * - fixed MIM
+     - layout/vco_core.py
+     - cmim 5.9 by 5.9 um, top plate on TopMetal1 to the right plate,
+       bottom plate through TopVia1 to the left plate
+     - x -3.55 to 3.55, y 16.45 to 23.55
+
+The core adds the TopMetal2 leads with TopVia2 arrays onto each
+coupling MIM's plate, the TopMetal2 VDD strap of the link with a stack
+down to the divider, the Metal3 VTUNE strap between the banks and its
+route to the lower edge, and the Metal2 risers of TAIL, VB and VSS
+under the VDD strap. The core's bounding box is 168 by 242 um
+(40,656 um2). The ports are labelled in the core's top cell: VDD on
+the TopMetal2 strap, OUTP and OUTN on the leads, VTUNE on Metal3 at the
+lower edge, IBIAS on Metal2 at the upper edge and VSS on Metal2.
+
+signoff lists vco_core and varactor in signoff/vco.toml with RC
+parasitics. drc, lvs and pex pass on both (section 7.7 gives the run).
+lvs matches 62 devices and 4 ports on the bank at 60 fingers; Magic
+extracts each RF finger as one device and each tail device as two
+fingers, and drops the eight shorted dummies.
+
+7.2 Extraction
+--------------
+
+``make`` writes the core's extraction with ``signoff extract
+signoff/vco.toml vco_core varactor`` into build/extracted/, and
+tools/core_study.tcl composes build/vco/vco_study.spice, the schematic's
+top cell with the extracted core in place of vco_core and the spirals on
+their pi model with the planned wiring. ``make study-core`` simulates
+it with ``signoff sim -D vco_schematic=build/vco/vco_study.spice``,
+since signoff simulates the top cell from its schematic until the top
+cell is drawn. The tests below hold the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Holds
+   * - tests/core.test core-2.1
+     - mirror ratio in the extracted core: 32 tail fingers of 7 um
+       against the reference's 2, 16
+   * - tests/core.test core-2.2, tests/bank.test bank-2.1
+     - every bank finger of the extracted core and of the bank carries
+       rfmode=1, and their count is the sizes file's
+   * - tests/vco.test vco-3.1
+     - operating point of the VCO on the extracted core against the
+       schematic at tt and VTUNE 0.4 V: supply current within 1 % and
+       the tail node within 5 mV
+   * - tests/bank.test bank-3.1 to 3.5
+     - gate wiring resistance of one PCell and of the bank against a
+       hand figure from the drawn stack, ring and contacts
+
+On the first drawing (60 fingers, four PCells) vco-3.1 read a supply
+current of 0.8697 mA on the extracted core against 0.8712 mA on the
+schematic, and the tail node at 0.3632 V against 0.3631 V. The bank's
+gate wiring from the MIM's plate to the gate contacts reads 3.14 to
+3.16 ohm per PCell in the extraction, against 2.83 ohm by hand (four
+via levels of 18 cuts at 9 ohm, the gate ring's Metal1 fed at one bar
+and tapped by 15 fingers). The bank as a whole reads 0.810 ohm against
+0.707 ohm. Magic counts the 36 gate contacts of each PCell, which the
+RF form of the model also holds in its own gate resistance, so a
+quarter of the extracted gate wiring is counted twice. tests/bank.test
+lists it as a miss (bank-3.5). It adds about 0.2 ohm in series with a
+bank whose reactance is about 30 ohm at 5 GHz, a Q term near 150.
+
+7.3 Varactor bank on its extraction
+-----------------------------------
+
+The varactor bench (``signoff sim signoff/vco.toml varactor``, runs
+build/study/core_bank and, with ``--schematic``,
+build/study/core_bank_schematic) reads the bank of 90 fingers as
+below, at 5 GHz from OUT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cmax (fF), extracted
+     - Cmax (fF), schematic
+     - Cmin (fF), extracted
+     - Cmin (fF), schematic
+     - least Q, extracted
+     - least Q, schematic
+   * - tt
+     - 1019.9
+     - 1206.6
+     - 583.0
+     - 646.8
+     - 25.57
+     - 30.25
+   * - slow_hot
+     - 979.5
+     - 1156.1
+     - 569.5
+     - 627.3
+     - 26.82
+     - 31.04
+   * - fast_cold
+     - 1054.7
+     - 1248.6
+     - 596.0
+     - 665.7
+     - 24.41
+     - 29.12
+
+The extracted bank holds 15 % less capacitance at VTUNE 0 and 10 %
+less at 1.2 V. The schematic simulates each finger with the model's
+default pre_layout=1, which adds an estimate of the layout's overlap
+and fringe capacitance (dlq and lov in the kit's model card), and the
+extraction sets pre_layout=0 and carries the drawn wiring instead. The
+wiring adds 45 fF from G to VTUNE and 80 fF from G to VSS at 60 fingers,
+which the coupling MIM and the bank's own C dilute. The least Q falls
+by 15 % with the contact and ring resistance of section 7.2.
+
+7.4 Band re-centred on the extraction
+-------------------------------------
+
+The first drawing kept the schematic's 60 fingers and 112 fF. On its
+extraction the osc bench (build/study/core_x, 20 ns record) read the
+band below, the low edge within 24 to 45 MHz of 4.8 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin (GHz)
+     - fmax (GHz)
+     - cover_mhz
+   * - tt
+     - 4.7746
+     - 5.6868
+     - 25.4
+   * - slow_hot
+     - 4.7547
+     - 5.6280
+     - 45.3
+   * - fast_cold
+     - 4.7764
+     - 5.6941
+     - 23.6
+
+The architecture's tuning plan also asks that the band hold with the
+spiral's L 10 % below Mohan, which raises fmin by 5.4 %. The low edge
+therefore needs about 100 fF more per side at VTUNE 0, while the high
+edge could take about 90 fF. Fixed capacitance alone moves both edges
+alike, so the bank was widened to 90 fingers (six PCells) and the fixed
+MIM cut to 5.9 by 5.9 um (about 52 fF), which keeps the tuning ratio
+for both. On the extraction at 90 fingers the osc bench
+(build/study/core90, 20 ns record) read fmin 4.4113, 4.4253 and
+4.3876 GHz and fmax 5.5185, 5.5068 and 5.4839 GHz at tt, slow_hot and
+fast_cold, 374.7 MHz of cover at the low edge and 283.9 MHz at the high
+edge. Scaled by the square root of the side's L, fmin reaches
+4.664 GHz with L 10 % low. Section 7.5 gives the figures of the
+finished benches.
+
+On the schematic the same sizes read fmin 4.08 to 4.14 GHz and fmax
+5.31 to 5.35 GHz (build/study/sch90), the high edge with 115 MHz of
+cover. At slow_hot and VTUNE 0 the schematic starts in 8.6 ns, after
+the last 50 cycles of the 20 ns record begin, so that point was
+invalid. The osc bench's record is now 24 ns, and the startup bench's
+settled run 24 ns and its step run 63 ns, for the same reason.
+
+8 Planted faults
 ================
 
 Each fault of the specification is a patch in tests/faults/ that
@@ -1429,7 +1743,7 @@ alone. In the full run of the previous release the fault was read on
 the eight tt samples of the swing row, at 374.9 to 391.3 mVpp.
 
 
-8 Open items
+9 Open items
 ============
 
 The items below are open in this release. Those that the specification

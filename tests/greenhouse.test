@@ -133,6 +133,26 @@ test greenhouse-4.4 {a pair adds its mutual twice} -body {
     expr {$alone + 2.0 * [::thesp::greenhouse::mutual $first $second 2]}
 } -match tight -result [::thesp::greenhouse::summation [list [segment 0 0 100 0] [segment 20 -8 120 -8]] 2 3]
 
+# Two collinear filaments of 90.5 um with a 47 um gap, like the output
+# leads of the VCO floorplan (Grover's collinear case, d = 0):
+#   1e-7 * [228 ln 228 - 2 * 137.5 ln 137.5 + 47 ln 47] um = 6.4851e-12 H
+# The strip's own GMD (e^-1.5 w = 4.46 um at w = 20) moves it by less
+# than 1 %.
+proc collinear {a b gap} {
+    expr {1e-7 * 1e-6 * (($a + $b + $gap) * log($a + $b + $gap) - ($a + $gap) * log($a + $gap)
+                         - ($b + $gap) * log($b + $gap) + $gap * log($gap))}
+}
+
+test greenhouse-4.5 {collinear leads against the filament formula} -body {
+    set value [::thesp::greenhouse::mutual [segment 23.5 20 114 20] [segment -114 20 -23.5 20] 20]
+    list [format %.4e [collinear 90.5 90.5 47]] [expr {abs($value / [collinear 90.5 90.5 47] - 1.0) < 0.01}]
+} -result {6.4851e-12 1}
+
+test greenhouse-4.6 {collinear leads with opposed currents} -body {
+    set value [::thesp::greenhouse::mutual [segment 23.5 20 114 20] [segment -23.5 20 -114 20] 20]
+    expr {abs($value / -[collinear 90.5 90.5 47] - 1.0) < 0.01}
+} -result 1
+
 # ---------------------------------------------------------------------
 #  Against the Mohan current sheet
 # ---------------------------------------------------------------------

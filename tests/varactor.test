@@ -217,8 +217,10 @@ test varactor-4.1 {RF-form Q of a long finger within 25 % of the channel and gat
 #  Bank netlist
 # ---------------------------------------------------------------------
 
-set generator [file join $root tools varactor_netlist.tcl]
+set generator [file join $root tools vco_netlist.tcl]
+set sizes [file join $root vco sizes.txt]
 set bank [file join $root vco varactor.spice]
+set core [file join $root vco vco_core.spice]
 
 proc slurp {path} {
     set channel [open $path r]
@@ -227,26 +229,71 @@ proc slurp {path} {
     return $text
 }
 
-test varactor-5.1 {committed bank netlist equals the generator's output} -body {
-    set fresh [file join $scratch varactor.spice]
-    lassign [run [info nameofexecutable] $generator $fresh] status output
-    list $status [expr {[slurp $fresh] eq [slurp $bank]}]
-} -result {0 1}
+# Sizes file with one line replaced, written to the scratch folder
+proc edited {name pattern replacement} {
+    global scratch sizes
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line $pattern [slurp $sizes] $replacement]
+    close $channel
+    return $path
+}
+
+proc generate {path} {
+    global scratch generator
+    set folder [file join $scratch gen[incr ::generated]]
+    file mkdir $folder
+    lassign [run [info nameofexecutable] $generator $path $folder] status output
+    return [list $status $output $folder]
+}
+
+test varactor-5.1 {committed bank and core netlists equal the generator's output} -body {
+    lassign [generate $sizes] status output folder
+    list $status [expr {[slurp [file join $folder varactor.spice]] eq [slurp $bank]}] \
+        [expr {[slurp [file join $folder vco_core.spice]] eq [slurp $core]}]
+} -result {0 1 1}
 
 # rfmode reaches the simulation only from the schematic, and neither LVS
 # path compares it
 test varactor-5.2 {every MOS finger of the bank is the RF form} -body {
     set fingers [regexp -all -line -inline {^XM\S*\s.*sg13_lv_nmos.*$} [slurp $bank]]
-    list [expr {[llength $fingers] > 0}] [llength [lsearch -all -not -regexp $fingers {rfmode=1( |$)}]]
-} -result {1 0}
+    list [llength $fingers] [llength [lsearch -all -not -regexp $fingers {rfmode=1( |$)}]]
+} -result [list [lindex [regexp -inline -line {^fingers +([0-9]+)$} [slurp $sizes]] 1] 0]
 
 test varactor-5.3 {generator refuses a part finger count} -body {
-    run [info nameofexecutable] $generator [file join $scratch part.spice] 60.5 8 0.13 70 7.5
-} -result {1 {varactor_netlist: fingers must be a whole number, got '60.5'}}
+    lindex [generate [edited part.txt {^fingers +[0-9]+$} "fingers 60.5"]] 1
+} -match glob -result {vco_netlist: *part.txt:*: fingers must be a whole number above 0, got '60.5'}
 
 test varactor-5.4 {generator refuses a garbled width} -body {
-    run [info nameofexecutable] $generator [file join $scratch garbled.spice] 60 wide 0.13 70 7.5
-} -result {1 {varactor_netlist: width must be a positive number, got 'wide'}}
+    lindex [generate [edited garbled.txt {^finger_w +8$} "finger_w wide"]] 1
+} -match glob -result {vco_netlist: *garbled.txt:*: finger_w must be a positive length in um, got 'wide'}
+
+test varactor-5.5 {generator refuses a missing size} -body {
+    lindex [generate [edited missing.txt {^cf_side .*$} ""]] 1
+} -match glob -result {vco_netlist: *missing.txt: missing key 'cf_side'}
+
+test varactor-5.6 {generator refuses a missing sizes file} -body {
+    lrange [generate [file join $scratch none.txt]] 0 1
+} -match glob -result {1 {vco_netlist: sizes file '*none.txt' not found}}
+
+test varactor-5.7 {generator refuses fingers that do not fill whole PCells} -body {
+    lindex [generate [edited uneven.txt {^fingers +[0-9]+$} "fingers 62"]] 1
+} -match glob -result {vco_netlist: *uneven.txt: fingers (62) is not a multiple of fingers_per_cell (15)}
+
+# One edit of the sizes file moves the schematic: finger width and tail
+# copy count
+test varactor-5.8 {a wider finger and fewer tail copies reach the netlists} -body {
+    set path [edited wide.txt {^finger_w +8$} "finger_w 12"]
+    set text [regsub -line {^tail_copies +16$} [slurp $path] "tail_copies 8"]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [generate $path] status output folder
+    set bank [slurp [file join $folder varactor.spice]]
+    set core [slurp [file join $folder vco_core.spice]]
+    list $status [llength [regexp -all -line -inline {^XM.* w=12u l=0.13u .*rfmode=1$} $bank]] \
+        [llength [regexp -all -line -inline {^XMT[0-9]+ +TAIL } $core]]
+} -result [list 0 [lindex [regexp -inline -line {^fingers +([0-9]+)$} [slurp $sizes]] 1] 8]
 
 file delete -force $scratch
 cleanupTests

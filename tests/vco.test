@@ -59,7 +59,10 @@ proc locked {kind name {path ""}} {
 # Model and corner lines of a locked corner, with the spiral's process
 # parameters from the same table. The kit's OSDI models are loaded in
 # the control section, as the kit's spinit does.
-proc corner_lines {{corner tt}} {
+proc corner_lines {{corner tt} {cells ""}} {
+    if {$cells eq ""} {
+        set cells [lmap cell {vco vco_core varactor tank_1n0} {file join $::root vco $cell.spice}]
+    }
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set fields [locked corner $corner]
     foreach key {process vdd temp params} {
@@ -85,8 +88,11 @@ proc corner_lines {{corner tt}} {
         lappend lines ".param $name=$value"
     }
     lappend lines ".include [file join $::root build thesp tank_1n0_pi.lib]"
-    foreach cell {vco vco_core varactor tank_1n0} {
-        lappend lines ".include [file join $::root vco $cell.spice]"
+    foreach cell $cells {
+        if {![file isfile $cell]} {
+            error "$cell not found"
+        }
+        lappend lines ".include $cell"
     }
     return $lines
 }
@@ -353,6 +359,52 @@ test vco-1.6 {loop bench's least gain in both orders of the points} -body {
     report vco-1.6 $verdict [format "least %s with VTUNE 0 first, %s with it last; gain %s at 0 V, %s at 1.2 V" \
         [dict get $rising least] [dict get $falling least] $low $high]
 } -match glob -result {1 *}
+
+# ---------------------------------------------------------------------
+#  Core on its extraction
+# ---------------------------------------------------------------------
+
+# Operating point of the VCO at tt and VTUNE 0.4 V on the given cell
+# files: supply current, tail node and gate bias
+proc operating {name cells} {
+    set folder [file join $::scratch op-$name]
+    set lines [list "operating point, $name" {*}[corner_lines tt $cells] \
+        "XDUT  vdd 0 ibias vtune outp outn vco" \
+        "VDD   vdd 0 {vdd}" "IBIAS vdd ibias dc 50u" "VTUNE vtune 0 dc 0.4" \
+        ".control" "set num_threads=1" {*}[osdi_lines] "op" \
+        "echo \"op \$&i(vdd) \$&v(xdut.xcore.tail) \$&v(xdut.xcore.vb)\"" \
+        ".endc" ".end"]
+    save [file join $folder run.sp] [join $lines \n]
+    lassign [run $folder ngspice -b run.sp] status output
+    if {$status != 0 || ![regexp -line {^op (\S+) (\S+) (\S+)\s*$} $output -> supply tail vb]} {
+        error "operating point on $name failed: $output"
+    }
+    foreach value [list $supply $tail $vb] {
+        if {![string is double -strict $value]} {
+            error "operating point on $name gave '$value'"
+        }
+    }
+    return [dict create supply_ma [expr {-$supply * 1e3}] tail_v $tail vb_v $vb]
+}
+
+set schematic_cells {}
+set extracted_cells [list [file join $root build vco vco_study.spice] \
+    [file join $root vco varactor.spice] [file join $root vco tank_1n0.spice]]
+
+# The extraction adds wiring only, so the bias must not move: within
+# 1 % of current and 5 mV, where a mirror off by one copy moves the
+# current by 6 %.
+test vco-3.1 {core current on the extracted core within 1 % of the schematic} -body {
+    set schematic [operating schematic $schematic_cells]
+    set extracted [operating extracted $extracted_cells]
+    set ratio [expr {[dict get $extracted supply_ma] / [dict get $schematic supply_ma]}]
+    set moved [expr {abs([dict get $extracted tail_v] - [dict get $schematic tail_v])}]
+    report vco-3.1 [expr {abs($ratio - 1.0) < 0.01 && $moved < 0.005 ? "ok" : "off"}] \
+        [format "supply %.4f mA extracted, %.4f mA schematic, tail node %.4f V and %.4f V" \
+            [dict get $extracted supply_ma] [dict get $schematic supply_ma] \
+            [dict get $extracted tail_v] [dict get $schematic tail_v]]
+    list [expr {abs($ratio - 1.0) < 0.01}] [expr {$moved < 0.005}]
+} -result {1 1}
 
 # ---------------------------------------------------------------------
 #  Locked limits file

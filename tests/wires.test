@@ -434,7 +434,11 @@ set bad [dict create \
     touching        [list [wires touching $head {{a 0 0 100 0} {b 100 0 100 50} {c 100 20 0 20}}] \
                           "thesp: *touching.txt:7: segment 'c' runs parallel to 'a' (line 5) 20 um apart*"] \
     collinear       [list [wires collinear $head {{a 0 0 100 0} {b 100 0 200 0}}] \
-                          "thesp: *collinear.txt:6: segment 'b' runs parallel to 'a' (line 5) 0 um apart*"]]
+                          "thesp: *collinear.txt:6: segment 'b' lies on the line of 'a' (line 5) with its end 0 um away*"] \
+    collinear-gap   [list [wires collinear_gap $head {{a 0 0 100 0} {b 120 0 200 0}}] \
+                          "thesp: *collinear_gap.txt:6: segment 'b' lies on the line of 'a' (line 5) with its end 20 um away*"] \
+    collinear-over  [list [wires collinear_over $head {{a 0 0 100 0} {b 200 0 50 0}}] \
+                          "thesp: *collinear_over.txt:6: segment 'b' lies on the line of 'a' (line 5) with its end -50 um away*"]]
 
 foreach {case entry} $bad {
     lassign $entry path message
@@ -447,7 +451,7 @@ foreach {case entry} $bad {
 
 # Just inside the limits of the refusals above
 test wires-5.limits {minimum width, and parallel wires just over a width apart} -body {
-    set path [wires limits [string map {20 2} $head] {{a 0 0 100 0} {b 100 0 100 50} {c 100 2.01 0 2.01}}]
+    set path [wires limits [string map {20 2} $head] {{a 0 0 100 0} {b 100 0 100 50} {c 100 2.01 0 2.01} {d 102.01 0 150 0}}]
     set out [file join [folder] new]
     lassign [run $thesp pi $tank -o $out -wires $path] status output
     list $status [file isfile [file join $out hand_1n0_pi.lib]]
@@ -469,6 +473,37 @@ test wires-5.usage {usage names -wires} -body {
     lassign [run $thesp pi] status output
     list $status [regexp {thesp pi FILE \[-o DIR\] \[-wires WIRES\]} $output]
 } -result {1 1}
+
+# ---------------------------------------------------------------------
+#  Floorplan's wires file
+# ---------------------------------------------------------------------
+
+# The right lead of vco/wires.txt, 84.8 um of 20 um TopMetal2, 3 um
+# thick, by hand: 2e-7 * 84.8e-6 * (ln(169.6/23) + 0.50049 + 23/254.4)
+#   = 2e-7 * 84.8e-6 * (1.99795 + 0.50049 + 0.09041) = 4.3907e-11 H
+test wires-6.1 {one lead of the floorplan against the hand self term} -body {
+    set floor [::thesp::wires::read [file join $root vco wires.txt]]
+    set lead [lsearch -inline -index 1 [lmap segment [dict get $floor segments] {list $segment [dict get $segment name]}] lead_p]
+    set segment [lindex $lead 0]
+    format %.4e [::thesp::greenhouse::self [dict get $segment length] [dict get $floor width] \
+        [::thesp::process::value t_tm2]]
+} -result 4.3907e-11
+
+# Every segment inside the core is listed, and the loop closes on
+# itself from the right bank back to the right bank
+test wires-6.2 {the floorplan's loop is closed and reaches into the core} -body {
+    set floor [::thesp::wires::read [file join $root vco wires.txt]]
+    set segments [dict get $floor segments]
+    set gaps 0
+    foreach first $segments second [concat [lrange $segments 1 end] [lrange $segments 0 0]] {
+        if {[dict get $first x1] != [dict get $second x0] || [dict get $first y1] != [dict get $second y0]} {
+            if {abs([dict get $first x1]) != 114 && abs([dict get $second x0]) != 114} {
+                incr gaps
+            }
+        }
+    }
+    list $gaps [lsort [lmap segment $segments {dict get $segment name}]]
+} -result {0 {lead_n lead_p link plate_n plate_p vtune}}
 
 file delete -force $scratch
 cleanupTests

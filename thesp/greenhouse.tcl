@@ -71,7 +71,13 @@ proc ::thesp::greenhouse::mutual {first second w} {
         return 0.0
     }
     set sign [expr {($end1 > $start1) == ($end2 > $start2) ? 1.0 : -1.0}]
-    set d [gmd [expr {abs($across1 - $across2)}] $w]
+    set apart [expr {abs($across1 - $across2)}]
+    if {$apart == 0} {
+        # Collinear tracks with a gap: the strip's own GMD, e^-1.5 w
+        set d [expr {exp(-1.5) * $w}]
+    } else {
+        set d [gmd $apart $w]
+    }
     return [expr {$sign * [filament [expr {min($start1, $end1)}] [expr {max($start1, $end1)}] \
                                     [expr {min($start2, $end2)}] [expr {max($start2, $end2)}] $d]}]
 }

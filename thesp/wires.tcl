@@ -157,15 +157,26 @@ proc ::thesp::wires::segment {path number values earlier} {
 }
 
 # The Greenhouse mutual of two parallel tracks holds only while their
-# centre lines are more than one width apart. A straight run split in
+# centre lines are more than one width apart, or, on one line, while
+# their ends are more than one width apart. A straight run split in
 # two, or wires that touch, must be drawn as one segment.
 proc ::thesp::wires::crowding {path first second width} {
-    lassign [::thesp::greenhouse::run $first] axis1 across1
-    lassign [::thesp::greenhouse::run $second] axis2 across2
+    lassign [::thesp::greenhouse::run $first] axis1 across1 start1 end1
+    lassign [::thesp::greenhouse::run $second] axis2 across2 start2 end2
     if {$axis1 != $axis2} {
         return
     }
     set apart [expr {abs($across1 - $across2)}]
+    if {$apart == 0} {
+        set gap [expr {max(min($start2, $end2) - max($start1, $end1),
+                           min($start1, $end1) - max($start2, $end2))}]
+        if {$gap <= $width} {
+            error "thesp: $path:[dict get $second line]: segment '[dict get $second name]' lies on the line of\
+                '[dict get $first name]' (line [dict get $first line]) with its end [format %g $gap] um away,\
+                which is not more than the width of [format %g $width] um"
+        }
+        return
+    }
     if {$apart <= $width} {
         error "thesp: $path:[dict get $second line]: segment '[dict get $second name]' runs parallel to\
             '[dict get $first name]' (line [dict get $first line]) [format %g $apart] um apart,\

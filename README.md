@@ -11,6 +11,7 @@ The commands below build everything and run the project's tests from the reposit
 | `make` | builds every netlist and layout from source under build/ |
 | `make test` | runs the tcltest suites in tests/ (after `make`) |
 | `make signoff` | runs `signoff run signoff/vco.toml` on what `make` built |
+| `make study-core` | runs the osc, tank and startup benches on the VCO with the extracted core (build/vco/vco_study.spice) at tt, slow_hot and fast_cold into build/study/core, and the varactor bench on the bank's extraction into build/study/core_bank |
 | `make study` | runs the varactor, tank, bias, loop and settle benches with `signoff sim` at tt, slow_hot and fast_cold into build/study/, the step bench (start-up from a supply step, 2 us a corner) into build/study/step/, the bias and osc benches at slow_hot and -40 C into build/study/cross/, the osc bench at fast_cold, 1.14 V and 125 C into build/study/cross_ff/, and the osc and tank benches with the spiral's L 5.2 % and 10 % low into build/study/l948/ and l900/ (not part of CI; the step bench alone takes over an hour a corner) |
 
 The Thesp command sizes a spiral and then works from its parameter file.
@@ -33,7 +34,7 @@ The project needs the tools below. .ci/run installs the Debian packages of those
 |---|---|
 | tclsh 8.6 with tcltest | Thesp and its tests |
 | Magic 8.3 | leaf cells and the spiral tiler |
-| KLayout 0.30 and its Python module ($PYTHON_EXE) | kit markers on the GDS, the geometry check, the kit's DRC and LVS decks |
+| KLayout 0.30 and its Python module ($PYTHON_EXE) | kit markers on the GDS, the geometry check, the kit's DRC and LVS decks; the VCO core's layout scripts run in KLayout's batch mode (`klayout -b -r`), because the kit's PCells need KLayout's own pya |
 | ngspice 45 | pi model tests and the benches |
 | gnuplot (Debian gnuplot-nox) | the Q-against-frequency plot of the tank spiral |
 | IHP SG13G2 open PDK under $PDK_ROOT | technology, device models and rule decks |
@@ -47,15 +48,15 @@ signoff/vco.limits.toml and the starting pending list are copies of the locked s
 
 The spiral cell tank_1n0 and a family of seven spirals at the edges of the drawing grid (doc/spiral.md section 5) are checked by the kit's KLayout DRC and LVS decks through signoff, which holds the leaf cells and the tiler clean. The project runs no DRC deck of its own. Magic cannot extract an inductor, so each cell's extracted netlist is written by `thesp pi`: the inductor2 instance with shunt=0, and the oxide and substrate branches of each port as plain numbers at the substrate resistivity that gives the lowest Q. The family's parameter files and schematics are in tests/cases/, and tests/family.test holds every spiral that `make` draws to a cell of signoff/vco.toml.
 
-The VCO is held on the schematic until it is drawn. Its cells vco (vco/vco.spice), vco_core (vco/vco_core.spice) and varactor (vco/varactor.spice, written by tools/varactor_netlist.tcl) stand in signoff/vco.toml without a layout, and `make` builds the tank spiral's model with the planned tank wiring of vco/wires.txt (`thesp pi -wires`). The osc bench (benches/osc.sp, measured by benches/osc_post.tcl) gives the rows band, core_current, swing, core_current_corners and swing_corners, the startup bench (benches/startup.sp, benches/startup_post.tcl) the row startup, from a supply step, and the tank bench (benches/tank.sp, benches/tank_post.tcl) the row tank_q. signoff holds each on the schematic at tt, slow_hot and fast_cold, except core_current and swing, which carry the eight locked mismatch samples and are judged on those tt samples alone; core_current_corners and swing_corners hold the same figures at every corner. Each row stays in signoff/pending until the layout exists, and the startup row is also unmet on the schematic (doc/vco.rst section 5.7). The varactor, bias, loop, settle and step benches feed no row and are run by `make study`, which also runs the osc bench at the crossings of the locked corners. doc/vco.rst, the VCO datasheet, gives the circuit, its sizes and the figures of these runs, and tests/vco.test holds the osc and loop benches at one point to hand calculations.
+The VCO core is drawn, and the top cell with the spirals is not yet. vco/sizes.txt holds the sizes of the core's devices, and both views are made from it: tools/vco_netlist.tcl writes vco/varactor.spice and vco/vco_core.spice (committed, and rewritten by `make` when the sizes change), and layout/vco_core.py draws build/layout/vco_core.gds with the varactor bank (layout/varactor.py, also drawn alone as build/layout/varactor.gds), the HBT pair (layout/pair.py) and the tail mirror and gate bias (layout/bias.py), using the kit's PCells and its npn13G2 cell through layout/kit.py. signoff/vco.toml lists vco_core and varactor with their layouts and RC parasitics, so drc, lvs and pex judge both. The floorplan of the whole VCO, with the core between the two spirals, is in doc/vco.rst section 4. `make` also writes the core's extraction with `signoff extract` into build/extracted/ and, with tools/core_study.tcl, build/vco/vco_study.spice, the VCO on that extraction with the spirals' pi model, which `make study-core` simulates with `signoff sim -D vco_schematic=...`. The top cell vco stands in signoff/vco.toml without a layout, so every row of the specification is still held on the schematic; vco/wires.txt plans the tank wiring of the floorplan, and `make` builds the tank spiral's model with it (`thesp pi -wires`). The osc bench (benches/osc.sp, measured by benches/osc_post.tcl) gives the rows band, core_current, swing, core_current_corners and swing_corners, the startup bench (benches/startup.sp, benches/startup_post.tcl) the row startup, from a supply step, and the tank bench (benches/tank.sp, benches/tank_post.tcl) the row tank_q. signoff holds each on the schematic at tt, slow_hot and fast_cold, except core_current and swing, which carry the eight locked mismatch samples and are judged on those tt samples alone; core_current_corners and swing_corners hold the same figures at every corner. Each row stays in signoff/pending until the top cell exists, and the startup row is also unmet on the schematic (doc/vco.rst section 5.7). The varactor, bias, loop, settle and step benches feed no row and are run by `make study`, which also runs the osc bench at the crossings of the locked corners. doc/vco.rst, the VCO datasheet, gives the circuit, its sizes and the figures of these runs, tests/vco.test holds the osc and loop benches at one point to hand calculations and the extracted core's operating point to the schematic's, and tests/core.test and tests/bank.test hold the layout to the sizes file and the extraction to its mirror ratio, its RF fingers and a hand figure of the bank's gate wiring.
 
 signoff/vco.toml also holds the planted faults that its faults item must catch, each a patch in tests/faults/ that signoff applies to a copy of the project. The table below lists them.
 
 | Fault | Patch | Must |
 |---|---|---|
 | shorted_turn | the tiler bridges two turns; the tank spiral is remade | make the geometry check report a shorted turn |
-| varactor_band | every varactor finger widened from 8 to 12 um | fail spec:band |
-| tail_starve | eight of the sixteen tail copies removed | fail spec:swing_corners while the VCO still oscillates |
+| varactor_band | every varactor finger widened from 8 to 12 um in vco/sizes.txt; `make vco` redraws netlists and layouts | fail spec:band |
+| tail_starve | tail copies cut from sixteen to eight in vco/sizes.txt; `make vco` redraws netlists and layouts | fail spec:swing_corners while the VCO still oscillates |
 
 ## 4 Continuous integration
 
