@@ -9,10 +9,19 @@ The VCO is a cross-coupled npn13G2 pair whose collectors are fed from
 VDD through two tank_1n0 spirals. The tank is tuned by inversion-mode
 varactors built from the kit's RF MOS device, and the pair is biased by
 an NMOS tail mirror from a 50 uA reference at IBIAS. It runs from 1.2 V
-and covers 4.8 to 5.2 GHz at the three locked corners. This release
-holds the VCO on the schematic. Its layout and extraction follow, and
-every figure below is a schematic figure with the planned tank wiring
-of section 4.
+and covers 4.8 to 5.2 GHz at the three locked corners. In this release
+the core is drawn and extracted (section 7), and the top cell with the
+spirals is not, so the specification's rows are still held on the
+schematic, with the planned tank wiring of section 4.
+
+The extraction of the first drawing moved the band's low edge to
+within 24 MHz of 4.8 GHz, and the bank was widened from 60 to 90
+fingers and the fixed MIM cut from 112 fF to about 52 fF (section 7.4).
+Sections 2, 3, 5 and 6 give the figures of the previous release's
+schematic (60 fingers, 112 fF, the earlier plan's wiring of 246.3 pH
+and a 20 ns osc record), on which the device choices were made.
+Section 7 gives this release's circuit on its extraction and on the
+schematic.
 
 The ports are listed below.
 
@@ -32,8 +41,10 @@ The ports are listed below.
    * - OUTP, OUTN
      - tank nodes
 
-The cells are listed below. The split is the one that the layout will
-keep, and neither the core nor the top cell holds an ideal element.
+The cells are listed below. The split is the one that the layout
+keeps, and neither the core nor the top cell holds an ideal element.
+tools/vco_netlist.tcl writes the netlists of vco_core and varactor from
+vco/sizes.txt, from which layout/vco_core.py also draws the core.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +61,8 @@ keep, and neither the core nor the top cell holds an ideal element.
        tail mirror
    * - varactor
      - vco/varactor.spice
-     - one bank of 60 RF MOS fingers with its coupling MIM and bias
-       resistor, written by tools/varactor_netlist.tcl
+     - one bank of 90 RF MOS fingers with its coupling MIM and bias
+       resistor
    * - tank_1n0
      - vco/tank_1n0.spice
      - the spiral of doc/spiral.md section 6, modelled by the pi
@@ -72,7 +83,7 @@ The core's devices and their sizes are listed below.
      - cross-coupled pair
    * - XVP, XVN
      - varactor
-     - 60 fingers of sg13_lv_nmos rfmode=1, 8 by 0.13 um
+     - 90 fingers of sg13_lv_nmos rfmode=1, 8 by 0.13 um
      - tuning, one bank per side
    * - XRB1, XRB2
      - rhigh
@@ -84,7 +95,7 @@ The core's devices and their sizes are listed below.
      - VB decoupling
    * - XCF
      - cap_cmim
-     - 8.6 by 8.6 um (112 fF)
+     - 5.9 by 5.9 um (about 52 fF)
      - fixed tank capacitance across OUTP and OUTN
    * - XMR
      - sg13_lv_nmos
@@ -1699,6 +1710,79 @@ the last 50 cycles of the 20 ns record begin, so that point was
 invalid. The osc bench's record is now 24 ns, and the startup bench's
 settled run 24 ns and its step run 63 ns, for the same reason.
 
+7.5 Figures on the extracted core
+---------------------------------
+
+``make study-core`` ran the osc, tank and startup benches on the VCO
+with the extracted core (build/vco/vco_study.spice, the spirals on
+their pi model with the planned wiring of section 4.2) at the three
+corners, into build/study/core. The five figures are listed below
+beside the limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - cover_mhz
+     - 320.8
+     - 309.1
+     - 286.2
+     - at least 0
+   * - fmin / fmax (GHz)
+     - 4.4130 / 5.5208
+     - 4.4270 / 5.5091
+     - 4.3893 / 5.4862
+     - 4.8 / 5.2
+   * - swing_mvpp (worst point)
+     - 748.3
+     - 531.5
+     - 998.0
+     - at least 400
+   * - core_ma (worst point)
+     - 0.9792
+     - 0.9349
+     - 1.0375
+     - at most 3
+   * - startup_ns
+     - 9999 (fails)
+     - 9999 (fails)
+     - 9999 (fails)
+     - at most 50
+   * - tank Q
+     - 11.604
+     - 8.537
+     - 15.416
+     - at least 8
+
+The band, swing, core current and tank Q hold at every corner. The
+least margins are the tank Q at slow_hot (8.537, 6.7 % over its limit,
+at VTUNE where f0 is 4.807 GHz) and the high band edge at fast_cold
+(286 MHz). The extracted tank's Q is 8 % under the schematic's at tt
+(11.604 against 12.626, build/study/sch90), from the bank's lower Q and
+the contact resistance of section 7.2. Start-up misses as on the
+schematic (section 5.7): at VTUNE 0.4 V the step run ends at 74.0 to
+78.9 % of the settled swing, because the varactor gates are still
+settling back to VB. At VTUNE 0 and 1.2 V the extracted core starts in
+4.74 to 9.92 ns from the supply step, and the oxide reaches 1.64 to
+1.81 V until the gates settle. The startup bench now steps at 4 ps. At
+tt on the schematic it read 8.694 and 6.455 ns at VTUNE 0 and 1.2 V
+against 8.682 and 6.440 ns at 2 ps, and the same 78.7 % at 0.4 V
+(build/study/sch90_4p against build/study/sch90), in half the time.
+
+7.6 Simulation time
+-------------------
+
+One osc run at tt (three tuning points of 24 ns) took 263.4 s on the
+extracted core and 185.6 s on the schematic, each alone on one core
+(``signoff sim signoff/vco.toml osc --corner tt``, build/study/time_ext
+and build/study/time_sch), a ratio of 1.42. The architecture budgets
+1.8 for it. With 90 fingers the schematic run itself takes 1.5 times
+the 60-finger one, since every finger is one RF MOS instance.
+
 8 Planted faults
 ================
 
@@ -1755,8 +1839,10 @@ holds stand in signoff/pending.
    * - Item
      - State
    * - Layout
-     - The VCO is not drawn. Every row but startup holds on the
-       schematic only, and area is not measured.
+     - The core is drawn and passes drc, lvs and pex, and the rows but
+       startup hold on its extraction (section 7.5). The top cell with
+       the spirals is not drawn, so signoff holds the rows on the
+       schematic and area is not measured.
    * - Phase noise
      - The pnoise bench is not built. The row is a stretch row and gates
        nothing.
@@ -1770,23 +1856,30 @@ holds stand in signoff/pending.
        1.146 V at fast_cold, 4.5 % below the 1.2 V class. A larger swing after layout, or a
        crossing with more supply, would take it closer.
    * - Tank Q margin
-     - 11 % at slow_hot and VTUNE 0, against a spiral that may be 15 %
-       worse than modelled (section 6).
+     - 6.7 % at slow_hot on the extracted core (8.537, section 7.5),
+       against a spiral that may be 15 % worse than modelled. The plan's
+       design figure of 10 on the model is not reached.
+   * - Gate contacts counted twice
+     - The core's extraction holds the bank's gate contacts, which the
+       RF model also holds, about 0.2 ohm per bank (section 7.2,
+       tests/bank.test bank-3.5).
    * - Wire capacitance
-     - Not in the schematic. The high band edge leaves 101.7 fF per side
-       for it (section 3.4).
+     - The core's is in its extraction. The top cell's leads and link
+       are not yet; the high band edge keeps 286 MHz of cover on the
+       extracted core for them.
    * - Start-up from a supply step
-     - The startup row is unmet on the schematic. At VTUNE 0.4 V the
-       swing stays at 78 to 84 % of its settled value 62 ns after the
-       step, because the varactor gates settle to VB over about 0.5 us
-       (section 5.7). A power-up assist for the gate bias is not drawn.
+     - The startup row is unmet on the schematic and on the extracted
+       core. At VTUNE 0.4 V the swing stays at 74 to 79 % of its
+       settled value 63 ns after the step on the extracted core (78 to
+       84 % at 60 fingers on the schematic, section 5.7), because the
+       varactor gates settle to VB over about 0.5 us. A power-up assist
+       for the gate bias is not drawn.
    * - Oxide after power-up
      - After a supply step the gate-oxide voltage of the thin-oxide
-       bank reaches 1.71 to 1.90 V at VTUNE 0 until the gates settle,
-       over the 1.2 V class (section 5.7). No row holds it.
+       bank reaches 1.71 to 1.90 V at VTUNE 0 until the gates settle
+       (1.64 to 1.81 V on the extracted core at 90 fingers), over the
+       1.2 V class (sections 5.7 and 7.5). No row holds it.
    * - Record length
-     - The osc bench's 20 ns record leaves 2.7 ns between the end of
-       start-up from the seed (6.1 ns) and the start of the last 50
-       cycles at slow_hot and VTUNE 0. A start-up slower by that much,
-       after layout, would make the point invalid, as it does under
-       varactor_band.
+     - The osc bench's record is 24 ns and the startup bench's settled
+       run 24 ns, so a start-up of 8.6 ns at slow_hot and VTUNE 0 on the
+       schematic still leaves the last 50 cycles after it (section 7.4).

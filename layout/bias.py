@@ -11,11 +11,7 @@
 import sys
 from pathlib import Path
 
-try:
-    HERE = Path(__file__).resolve().parent
-except NameError:
-    HERE = Path.cwd() / "layout"
-sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(Path(globals().get("__file__", "layout/kit.py")).resolve().parent))
 
 import kit  # noqa: E402
 import pya  # noqa: E402
@@ -66,16 +62,9 @@ LANDING_GAP  = 1.4           # Metal5 landing to the bottom plate
 LANDING      = 4.5
 
 CONT         = ("Cont", 0.16, 0.20, 0.07, 0.07)
-POLYRES      = (128, 0)
-GRID         = 0.005
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
+POLYRES      = kit.LAYERS["PolyRes"]
+snap         = kit.snap
+um           = kit.um
 
 
 # ---------------------------------------------------------------------
@@ -374,22 +363,12 @@ def draw(layout, sizes):
 
 # Labels are placed here and not in draw(), so that the core, which
 # labels its own ports, holds no texts inside this cell.
-def main(variables):
-    for name in ("sizes", "out"):
-        if not variables.get(name):
-            raise LayoutError(f"missing variable '{name}' (give -rd {name}=...)")
-    layout = kit.new_layout()
-    cell, pins = draw(layout, kit.sizes(variables["sizes"]))
+def labelled(cell, pins):
     for net, boxes in pins.items():
         for metal, area in boxes:
             y = area.top - 0.5 if area.top >= HEIGHT else area.bottom + 0.5
             kit.label(cell, metal, net, area.center().x, y)
-    kit.write(layout, cell, variables["out"])
 
 
 if __name__ == "__main__":
-    try:
-        main(globals())
-    except Exception as error:
-        print(f"bias.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    kit.main("bias.py", draw, globals(), labels=labelled)

@@ -48,7 +48,10 @@ LAYERS = {
     "TopVia2":   (133, 0),
     "TopMetal2": (134, 0),
     "TEXT":      (63, 0),
+    "PolyRes":   (128, 0),
 }
+
+GRID = 0.005
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
@@ -77,6 +80,15 @@ def layer(layout, name):
 def text_layer(layout, metal):
     number, _ = LAYERS[metal]
     return layout.layer(number, 25)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# Length in um as a PCell parameter string
+def um(value):
+    return f"{round(value, 4):g}u"
 
 
 def box(x1, y1, x2, y2):
@@ -253,3 +265,23 @@ def write(layout, top, path):
         if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
             layout.delete_cell(cell.cell_index())
     layout.write(str(path))
+
+
+# Script entry of a layout module under klayout -b -r: -rd sizes=FILE
+# -rd out=GDS, the cell within its envelope, ports labelled if asked,
+# and exit status 1 with one line on any error
+def main(name, draw, variables, envelope=None, labels=None):
+    try:
+        for key in ("sizes", "out"):
+            if not variables.get(key):
+                raise LayoutError(f"missing variable '{key}' (give -rd {key}=...)")
+        layout = new_layout()
+        cell, pins = draw(layout, sizes(variables["sizes"]))
+        if envelope is not None and not cell.dbbox().inside(envelope.enlarged(1e-6, 1e-6)):
+            raise LayoutError(f"cell {cell.dbbox()} leaves its envelope {envelope}")
+        if labels is not None:
+            labels(cell, pins)
+        write(layout, cell, variables["out"])
+    except Exception as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

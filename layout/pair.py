@@ -12,11 +12,7 @@
 import sys
 from pathlib import Path
 
-try:
-    HERE = Path(__file__).resolve().parent
-except NameError:
-    HERE = Path.cwd() / "layout"
-sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(Path(globals().get("__file__", "layout/kit.py")).resolve().parent))
 
 import pya
 
@@ -56,11 +52,7 @@ CONT_SIZE  = 0.16
 CONT_PITCH = 0.36
 CONT_END   = 0.10
 
-GRID = 0.005
-
-
-def snap(value):
-    return round(value / GRID) * GRID
+snap = kit.snap
 
 
 def mirror(area):
@@ -241,18 +233,5 @@ def labelled(cell, pins):
 
 
 if __name__ == "__main__":
-    try:
-        sizes_path = globals().get("sizes")
-        out_path = globals().get("out")
-        if not sizes_path or not out_path:
-            raise kit.LayoutError("give -rd sizes=FILE -rd out=GDS")
-        layout = kit.new_layout()
-        cell, pins = draw(layout, kit.sizes(sizes_path))
-        envelope = kit.box(-HALF_WIDTH, 0.0, HALF_WIDTH, HEIGHT)
-        if not cell.dbbox().inside(envelope.enlarged(1e-6, 1e-6)):
-            raise kit.LayoutError(f"pair {cell.dbbox()} leaves its box {envelope}")
-        labelled(cell, pins)
-        kit.write(layout, cell, out_path)
-    except kit.LayoutError as error:
-        print(f"pair: {error}", file=sys.stderr)
-        sys.exit(1)
+    kit.main("pair.py", draw, globals(), envelope=kit.box(-HALF_WIDTH, 0.0, HALF_WIDTH, HEIGHT),
+             labels=labelled)

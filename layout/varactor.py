@@ -12,12 +12,7 @@ import math
 import sys
 from pathlib import Path
 
-try:
-    HERE = Path(__file__).resolve().parent
-except NameError:
-    HERE = (Path(globals()["script"]).resolve().parent if "script" in globals()
-            else Path.cwd() / "layout")
-sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(Path(globals().get("__file__", "layout/kit.py")).resolve().parent))
 
 import kit  # noqa: E402
 import pya  # noqa: E402
@@ -46,16 +41,9 @@ RB_TOP_GAP   = 6.5           # rhigh body end below the top edge
 BANK_CLEAR   = 15.0          # bank's right edge to the MIM's outer edge
 RB_PAD       = (1.0, 1.35)   # Metal1 pad beyond each rhigh contact
 
-POLYRES      = (128, 0)
-GRID         = 0.005
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def um(value):
-    return f"{round(value, 4):g}u"
+POLYRES      = kit.LAYERS["PolyRes"]
+snap         = kit.snap
+um           = kit.um
 
 
 # ---------------------------------------------------------------------
@@ -328,18 +316,5 @@ def draw(layout, values):
 #  Script
 # ---------------------------------------------------------------------
 
-def main(variables):
-    for name in ("sizes", "out"):
-        if not variables.get(name):
-            raise LayoutError(f"missing variable '{name}' (give -rd {name}=...)")
-    layout = kit.new_layout()
-    cell, _ = draw(layout, kit.sizes(variables["sizes"]))
-    kit.write(layout, cell, variables["out"])
-
-
 if __name__ == "__main__":
-    try:
-        main(globals())
-    except Exception as error:
-        print(f"varactor.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    kit.main("varactor.py", draw, globals())

@@ -12,11 +12,7 @@
 import sys
 from pathlib import Path
 
-try:
-    HERE = Path(__file__).resolve().parent
-except NameError:
-    HERE = Path.cwd() / "layout"
-sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(Path(globals().get("__file__", "layout/kit.py")).resolve().parent))
 
 import pya
 
@@ -154,22 +150,8 @@ def draw(layout, sizes):
     kit.label(top, "Metal3", "VTUNE", 0.0, 1.0)
     kit.label(top, "Metal2", "IBIAS", ibias.center().x, ibias.top - 0.5)
     kit.label(top, "Metal2", "VSS", pair_vss.center().x, pair_vss.top + 2.0)
-    return top
+    return top, {}
 
 
 if __name__ == "__main__":
-    try:
-        sizes_path = globals().get("sizes")
-        out_path = globals().get("out")
-        if not sizes_path or not out_path:
-            raise kit.LayoutError("give -rd sizes=FILE -rd out=GDS")
-        layout = kit.new_layout()
-        cell = draw(layout, kit.sizes(sizes_path))
-        box = cell.dbbox()
-        if box.left < -HALF_WIDTH - 1e-6 or box.right > HALF_WIDTH + 1e-6 \
-                or box.bottom < -1e-6 or box.top > HEIGHT + 1e-6:
-            raise kit.LayoutError(f"core {box} leaves its floorplan box")
-        kit.write(layout, cell, out_path)
-    except kit.LayoutError as error:
-        print(f"vco_core: {error}", file=sys.stderr)
-        sys.exit(1)
+    kit.main("vco_core.py", draw, globals(), envelope=kit.box(-HALF_WIDTH, 0.0, HALF_WIDTH, HEIGHT))
