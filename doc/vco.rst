@@ -1565,9 +1565,8 @@ lower edge, IBIAS on Metal2 at the upper edge and VSS on Metal2.
 
 signoff lists vco_core and varactor in signoff/vco.toml with RC
 parasitics. drc, lvs and pex pass on both (section 7.7 gives the run).
-lvs matches 62 devices and 4 ports on the bank at 60 fingers; Magic
-extracts each RF finger as one device and each tail device as two
-fingers, and drops the eight shorted dummies.
+Magic extracts each RF finger as one device and each tail device as
+two fingers, and lvs drops the eight shorted dummies.
 
 7.2 Extraction
 --------------
@@ -1783,13 +1782,44 @@ and build/study/time_sch), a ratio of 1.42. The architecture budgets
 1.8 for it. With 90 fingers the schematic run itself takes 1.5 times
 the 60-finger one, since every finger is one RF MOS instance.
 
+7.7 Sign-off of the core
+------------------------
+
+The full run of .ci/run on a clean clone at commit db640d2 (two cores,
+empty HOME) judged both cells as listed below. It ended with 691
+passed and 0 failed and SIGNOFF OPEN, every open item standing in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - varactor
+     - vco_core
+   * - drc
+     - no violation
+     - no violation
+   * - lvs
+     - 92 devices and 4 ports match
+     - 207 devices and 6 ports match
+   * - pex
+     - 194.1 fF, 1373 resistors of wiring
+     - 598.1 fF, 3592 resistors of wiring
+   * - area
+     - 5,126.6 um2
+     - 40,656 um2
+
 8 Planted faults
 ================
 
 Each fault of the specification is a patch in tests/faults/ that
 signoff applies to a copy of the project in its faults item. The two
-circuit faults are listed below with what the full sign-off run of this
-release read under them.
+circuit faults patch vco/sizes.txt, the one source of the netlists and
+the layout, and rebuild both with ``make vco`` (design review finding
+13). They are listed below with what the full sign-off run of this
+release (.ci/run on a clean clone at commit db640d2) read under them.
+The rows still simulate the schematic, so each catch comes from the
+regenerated netlists.
 
 .. list-table::
    :header-rows: 1
@@ -1801,31 +1831,28 @@ release read under them.
    * - varactor_band
      - every finger of both banks 12 um wide in place of 8 um
      - band
-     - cover_mhz -202.8 at tt and -188.1 at fast_cold, fmax 4.997 and
-       5.012 GHz. At slow_hot VTUNE 0 is invalid and every figure fails
+     - cover_mhz -549.3 at tt and -556.3 at fast_cold, fmax 4.651 and
+       4.644 GHz. At slow_hot VTUNE 0 is invalid and every figure fails
    * - tail_starve
-     - eight of the sixteen tail copies removed, the tail halved
+     - tail copies cut from sixteen to eight, the tail halved
      - swing_corners
-     - swing_mvpp 387.0 at tt, 376.3 at slow_hot and VTUNE 0.4 V,
-       531.3 at fast_cold
+     - swing_mvpp 301.7 at tt (VTUNE 0), 294.4 at slow_hot (VTUNE
+       0.4 V), 432.7 at fast_cold
 
-Both faults are caught by their rows (faults item, 3 of 3). Under
-varactor_band the band falls to 3.93 to 5.01 GHz. At slow_hot and
-VTUNE 0 the slower start-up (10.2 ns) ends after the last 50 cycles
-begin (7.1 ns), so that point is invalid and the corner prints failing
-values. The catch at tt and fast_cold comes from the band itself.
+Both faults are caught by their rows (faults item, 3 of 3, 542 s).
+Under varactor_band the band falls to 3.56 to 4.65 GHz, and the catch
+comes from the band itself at tt and fast_cold. At slow_hot and VTUNE 0
+the start-up (18.7 ns) ends after the last 50 cycles begin, so that
+corner prints failing values too.
 
 The tail_starve fault names swing_corners, three runs, where the
 sampled swing row would take eight. With the tail halved to 0.5 mA of
 supply every point at tt oscillates and settles, and the worst swing,
-387.0 mVpp at VTUNE 0, fails the row. At slow_hot the point at VTUNE 0
-is still growing at the end of the 20 ns record and prints the
-failing value, while VTUNE 0.4 V settles at 376.3 mVpp, under the
-limit too. fast_cold holds at 531.3 mVpp. The catch therefore comes
-from the swing itself at two corners, not from the validity rules
-alone. In the full run of the previous release the fault was read on
-the eight tt samples of the swing row, at 374.9 to 391.3 mVpp.
-
+301.7 mVpp at VTUNE 0, fails the row. At slow_hot the VCO does not start
+at VTUNE 0 (0.5 mVpp, a dead point), and VTUNE 0.4 V settles at
+294.4 mVpp, under the limit too. fast_cold holds at 432.7 mVpp. The
+catch therefore comes from the swing itself at two corners, not from
+the validity rules alone.
 
 9 Open items
 ============

@@ -56,7 +56,7 @@ signoff/vco.toml also holds the planted faults that its faults item must catch, 
 |---|---|---|
 | shorted_turn | the tiler bridges two turns; the tank spiral is remade | make the geometry check report a shorted turn |
 | varactor_band | every varactor finger widened from 8 to 12 um in vco/sizes.txt; `make vco` redraws netlists and layouts | fail spec:band |
-| tail_starve | tail copies cut from sixteen to eight in vco/sizes.txt; `make vco` redraws netlists and layouts | fail spec:swing_corners while the VCO still oscillates |
+| tail_starve | tail copies cut from sixteen to eight in vco/sizes.txt; `make vco` redraws netlists and layouts | fail spec:swing_corners (the swing falls below 400 mVpp at tt and slow_hot) |
 
 ## 4 Continuous integration
 
