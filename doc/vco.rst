@@ -636,8 +636,9 @@ lead to the right spiral's LA, out of its LB, across the VDD link into
 the left spiral's LB, and from its LA along the left lead to the left
 bank. Inside the core it drops from each lead through the coupling
 MIM's plates to its bank and crosses the axis on the Metal3 VTUNE strap
-between the banks. The lead ends and the banks sit at x = +-13 to 34,
-so the path inside the core is 25 um down each side and 47 um across.
+between the banks. The lead ends sit at x = +-13 and the banks at
+x = +-13.2 to 45.2 (centres +-29.2), so the path inside the core is
+25 um down each side and 58.4 um across.
 The fixed MIM lies on the axis between the two lead ends. vco/wires.txt
 lists every segment of this loop (state planned), the three inside the
 core as lines of the leads' width. ``thesp pi`` sums their partial self
@@ -655,11 +656,11 @@ collinear filament formula). The figures below are from the model that
      - Loop
      - Per spiral
    * - Length
-     - 604.5 um
-     - 302.3 um
+     - 506.0 um
+     - 253.0 um
    * - Inductance
-     - 208.3 pH
-     - 104.1 pH
+     - 206.5 pH
+     - 103.3 pH
    * - Resistance at 5 GHz
      - 0.7161 ohm
      - 0.3580 ohm
@@ -667,9 +668,9 @@ collinear filament formula). The figures below are from the model that
      - 0.2783 ohm
      - 0.1392 ohm
 
-The loop is 108 um longer than the plan's 496 um, yet 38 pH lower,
+The loop is 10 um longer than the plan's 496 um, yet 40 pH lower,
 because the leads and the link now run in opposite directions 64 um
-apart. The wiring adds 10.5 % to the spiral's 0.991 nH. The planned
+apart. The wiring adds 10.4 % to the spiral's 0.991 nH. The planned
 wires carry their whole resistance at 5 GHz in the model. The wires'
 capacitance is not in the model. It comes with the extraction of the
 drawn top cell.
@@ -681,7 +682,9 @@ With the new wiring the side's inductance falls from 1.1146 to
 1.0956 nH (1.7 %), so the band moves up by about 0.9 %. The osc bench on
 the schematic (``signoff sim signoff/vco.toml osc --corner
 tt,slow_hot,fast_cold --schematic``, build/study/wires2) read the
-figures below.
+figures below, with the 60 fingers and 112 fF of that time and the
+drops to the banks at x = +-23.5 (208.3 pH). Moving them to the
+90-finger banks' centres changed the loop by 1.8 pH.
 
 .. list-table::
    :header-rows: 1
