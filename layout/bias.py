@@ -62,7 +62,6 @@ LANDING_GAP  = 1.4           # Metal5 landing to the bottom plate
 LANDING      = 4.5
 
 CONT         = ("Cont", 0.16, 0.20, 0.07, 0.07)
-POLYRES      = kit.LAYERS["PolyRes"]
 snap         = kit.snap
 um           = kit.um
 
@@ -71,8 +70,7 @@ um           = kit.um
 #  Kit cells
 # ---------------------------------------------------------------------
 
-def shapes_of(cell, name):
-    return pya.Region(cell.begin_shapes_rec(kit.layer(cell.layout(), name)))
+shapes_of = kit.region
 
 
 def boxes_of(cell, name, key):
@@ -98,10 +96,7 @@ def transistor(layout, sizes):
 
 def resistor(layout, sizes, length):
     device = kit.pcell(layout, "rhigh", w=um(sizes["divider_w"]), l=um(length), b="0")
-    body = pya.Region(device.begin_shapes_rec(layout.layer(*POLYRES))).bbox().to_dtype(layout.dbu)
-    heads = boxes_of(device, "Metal1", lambda area: area.bottom)
-    if body.empty() or len(heads) != 2:
-        raise LayoutError("rhigh PCell without one PolyRes body and two contact heads")
+    body, heads = kit.rhigh_parts(device)
     return device, body, heads
 
 

@@ -99,6 +99,24 @@ def paint(cell, name, area):
     cell.shapes(layer(cell.layout(), name)).insert(area)
 
 
+# Shapes of one layer through a cell's hierarchy, in database units
+def region(cell, name):
+    return pya.Region(cell.begin_shapes_rec(layer(cell.layout(), name)))
+
+
+# Body and the two Metal1 contact heads, lowest first, of an rhigh
+# PCell, in um
+def rhigh_parts(device):
+    dbu = device.layout().dbu
+    number, datatype = LAYERS["PolyRes"]
+    body = pya.Region(device.begin_shapes_rec(device.layout().layer(number, datatype))).bbox().to_dtype(dbu)
+    heads = sorted((polygon.bbox().to_dtype(dbu) for polygon in region(device, "Metal1").merged().each()),
+                   key=lambda area: area.bottom)
+    if body.empty() or len(heads) != 2:
+        raise LayoutError("rhigh PCell without one PolyRes body and two contact heads")
+    return body, heads
+
+
 # ---------------------------------------------------------------------
 #  Sizes
 # ---------------------------------------------------------------------

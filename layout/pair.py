@@ -69,8 +69,7 @@ def both(cell, name, area):
 # ---------------------------------------------------------------------
 
 def merged(cell, name):
-    layout = cell.layout()
-    return pya.Region(cell.begin_shapes_rec(kit.layer(layout, name))).merged()
+    return kit.region(cell, name).merged()
 
 
 def in_um(cell, area):

@@ -41,7 +41,6 @@ RB_TOP_GAP   = 6.5           # rhigh body end below the top edge
 BANK_CLEAR   = 15.0          # bank's right edge to the MIM's outer edge
 RB_PAD       = (1.0, 1.35)   # Metal1 pad beyond each rhigh contact
 
-POLYRES      = kit.LAYERS["PolyRes"]
 snap         = kit.snap
 um           = kit.um
 
@@ -61,8 +60,7 @@ def kit_cell(layout, name, needs, **values):
     return made
 
 
-def shapes_of(cell, name):
-    return pya.Region(cell.begin_shapes_rec(kit.layer(cell.layout(), name)))
+shapes_of = kit.region
 
 
 def dbox(box, layout):
@@ -148,12 +146,6 @@ def via_fill(cell, via, region):
 
 
 def draw(layout, values):
-    for key in ("fingers", "finger_w", "finger_l", "fingers_per_cell", "cc_side", "rb_w", "rb_l"):
-        if key not in values:
-            raise LayoutError(f"sizes lack '{key}'")
-    if values["fingers"] % values["fingers_per_cell"]:
-        raise LayoutError("fingers is not a multiple of fingers_per_cell")
-
     side = snap(values["cc_side"] + 2 * MIM_MARGIN)
     cell = layout.create_cell("varactor")
 
@@ -268,12 +260,7 @@ def draw(layout, values):
     # rhigh bias resistor under the MIM's outer half
     rhigh = kit_cell(layout, "rhigh", ["GatPoly", "Metal1"],
                      w=um(values["rb_w"]), l=um(values["rb_l"]), b="0")
-    body = dbox(pya.Region(rhigh.begin_shapes_rec(layout.layer(*POLYRES))).bbox(), layout)
-    heads = sorted((dbox(polygon.bbox(), layout)
-                    for polygon in shapes_of(rhigh, "Metal1").merged().each()),
-                   key=lambda area: area.bottom)
-    if body.empty() or len(heads) != 2:
-        raise LayoutError("rhigh PCell without one PolyRes body and two contact heads")
+    body, heads = kit.rhigh_parts(rhigh)
     if abs(body.width() - values["rb_w"]) > 1e-4 or abs(body.height() - values["rb_l"]) > 1e-4:
         raise LayoutError(f"rhigh PCell drew {body.width():g} by {body.height():g} um "
                           f"for {values['rb_w']:g} by {values['rb_l']:g} um")
