@@ -1519,8 +1519,13 @@ writes vco/varactor.spice and vco/vco_core.spice, so one edit of a size
 or a count moves the netlist and the layout alike (tests/varactor.test
 varactor-5.8, tests/core.test core-1.1 to 1.3). The kit's PCells
 (rfnmos, nmos, cmim, rhigh) and its npn13G2 cell from sg13g2_pr.gds are
-placed and wired by the project's scripts. The subcells are listed
-below, with their place in the core's coordinates of section 4.1.
+placed and wired by the project's scripts. The kit's PCell library
+writes each preprocessed module to a fixed name in the temp folder and
+removes it after loading, so two layout runs at once (two faults built
+side by side by signoff) deleted each other's files: the tail_starve
+build of a CI run failed so. layout/kit.py loads the library with a
+temp folder of its own (tests/core.test core-1.5). The subcells are
+listed below, with their place in the core's coordinates of section 4.1.
 
 .. list-table::
    :header-rows: 1

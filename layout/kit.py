@@ -7,7 +7,9 @@
 
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import pya
@@ -175,7 +177,16 @@ def library():
         for part in (KIT_PYTHON, KIT_PYTHON / "pycell4klayout-api" / "source" / "python"):
             if str(part) not in sys.path:
                 sys.path.insert(0, str(part))
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        # The kit's library writes each preprocessed module to a fixed
+        # name in the temp folder and removes it, so two runs at once
+        # (two faults built side by side) delete each other's files.
+        private = tempfile.mkdtemp(prefix="sg13g2-pycell-")
+        saved, tempfile.tempdir = tempfile.tempdir, private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = saved
+            shutil.rmtree(private, ignore_errors=True)
         _library = pya.Library.library_by_name("SG13_dev")
         if _library is None:
             raise LayoutError("the kit's PCell library SG13_dev did not load")

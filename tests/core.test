@@ -177,6 +177,19 @@ test core-1.4 {a garbled sizes file stops the layout} -body {
         [file exists [file join $scratch garbled.gds]]
 } -result {1 1 0}
 
+# The kit's library writes its preprocessed modules to fixed names in
+# the temp folder. A folder of that name, as left by a run alongside,
+# must not reach this run (two faults are built side by side).
+test core-1.5 {a layout run keeps the kit's temp files to itself} -body {
+    set shared [file join $scratch shared-tmp]
+    foreach module {via_stack_code rfnmos_code ptap1_code ntap1_code rfcmim_code bondpad_code} {
+        file mkdir [file join $shared ${module}_pre.py]
+    }
+    set gds [file join $scratch shared.gds]
+    lassign [run sh -c "cd '$root' && TMPDIR='$shared' klayout -b -r layout/varactor.py -rd sizes='$sizes' -rd out='$gds'"] status output
+    list $status [file exists $gds] [lsort [glob -nocomplain -tails -directory $shared *]]
+} -result {0 1 {bondpad_code_pre.py ntap1_code_pre.py ptap1_code_pre.py rfcmim_code_pre.py rfnmos_code_pre.py via_stack_code_pre.py}}
+
 # ---------------------------------------------------------------------
 #  Extracted core
 # ---------------------------------------------------------------------
