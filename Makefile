@@ -31,9 +31,18 @@ VCO_SCRIPTS  := layout/kit.py layout/varactor.py layout/pair.py layout/bias.py l
 EXTRACTED    := $(BUILD)/extracted/vco_core.spice $(BUILD)/extracted/varactor.spice
 CORE_STUDY   := $(BUILD)/vco/vco_study.spice
 
-.PHONY: all vco test signoff study study-core clean
+# VCO top cell: the core between the spirals, the drawn tank wiring and
+# the composed extracted netlist
+VCO_TOP      := $(BUILD)/layout/vco.gds vco/wires.txt
+VCO_WIRING   := $(BUILD)/extracted/vco_wiring.spice
+VCO_EXTRACT  := $(BUILD)/vco/vco_extracted.spice
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE   ?= python3
 
-all: $(PI) $(GDS) $(GEOMETRY) $(PLOTS) $(REPORTS) $(VCO_NETLISTS) $(VCO_GDS) $(EXTRACTED) $(CORE_STUDY)
+.PHONY: all vco test signoff study study-core study-top clean
+
+all: $(PI) $(GDS) $(GEOMETRY) $(PLOTS) $(REPORTS) $(VCO_NETLISTS) $(VCO_GDS) $(EXTRACTED) $(CORE_STUDY) \
+     $(VCO_TOP) $(VCO_EXTRACT) doc/vco_top.png
 
 .SECONDEXPANSION:
 
@@ -88,7 +97,7 @@ $(BUILD)/layout/%.geometry: $(BUILD)/layout/%.gds $$(call params,$$*) checks/geo
 
 # The netlists are committed, and rewritten here whenever the sizes
 # file changes, so a patched sizes file moves schematic and layout alike.
-vco: $(VCO_NETLISTS) $(VCO_GDS)
+vco: $(VCO_NETLISTS) $(VCO_GDS) $(VCO_TOP) $(TANK_PI) $(VCO_EXTRACT)
 
 $(VCO_NETLISTS) &: $(VCO_SIZES) tools/vco_netlist.tcl
 	tclsh tools/vco_netlist.tcl $(VCO_SIZES) vco
@@ -107,6 +116,28 @@ $(EXTRACTED) &: $(VCO_GDS) $(VCO_NETLISTS) signoff/vco.toml
 $(CORE_STUDY): $(BUILD)/extracted/vco_core.spice vco/vco.spice tools/core_study.tcl
 	mkdir -p $(dir $@)
 	tclsh tools/core_study.tcl $< vco/vco.spice $@
+
+# The top cell writes the drawn tank wiring into vco/wires.txt, which
+# is committed, and from which thesp pi puts the loop into the model.
+$(VCO_TOP) &: $(VCO_SIZES) $(VCO_SCRIPTS) layout/vco.py $(BUILD)/layout/tank_1n0.gds
+	klayout -b -r layout/vco.py -rd sizes=$(VCO_SIZES) -rd spiral=$(BUILD)/layout/tank_1n0.gds \
+	    -rd wires=vco/wires.txt -rd out=$(BUILD)/layout/vco.gds
+
+# Capacitance of the top-level wiring, the spiral metal inside IND left
+# out, and the netlist composed with the core and the spirals
+$(BUILD)/layout/vco_wiring.gds: $(BUILD)/layout/vco.gds tools/vco_wiring.py
+	$(PYTHON_EXE) tools/vco_wiring.py $< $@
+
+$(VCO_WIRING): $(BUILD)/layout/vco_wiring.gds tools/vco_wiring.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) tools/vco_wiring.tcl $< $@ < /dev/null
+
+# Picture of the top cell for the datasheet, committed
+doc/vco_top.png: $(BUILD)/layout/vco.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd style=top -rd cell=vco -rd png=$@
+
+$(VCO_EXTRACT): vco/vco.spice $(BUILD)/extracted/vco_core.spice $(BUILD)/thesp/tank_1n0_extracted.spice \
+                $(VCO_WIRING) tools/vco_extracted.tcl $(SOURCES)
+	tclsh tools/vco_extracted.tcl $(wordlist 1,4,$^) $@
 
 # ---------------------------------------------------------------------
 #  Paper check
@@ -137,13 +168,27 @@ $(BUILD)/thesp/tank_1n0_l%_pi.lib: $(BUILD)/thesp/tank_1n0_pi.lib
 	awk -v scale=0.$* 'NR == 4 { print "* L1 scaled by " scale " by the Makefile, for a crossing." } \
 	    $$1 == "L1" { $$4 = sprintf("%.6g", $$4 * scale) } { print }' $< > $@
 
-# The VCO on the extracted core, the spirals on their pi model with the
-# planned wiring: the osc, tank, startup and varactor benches into
-# build/study/core.
+# The VCO on the core's own extraction, the spirals on their pi model
+# with the wiring of vco/wires.txt and without the top cell's wiring
+# capacitance: the osc, tank, startup and varactor benches into
+# build/study/core. The schematic variable names that netlist.
 study-core: $(CORE_STUDY) $(BUILD)/thesp/tank_1n0_pi.lib
-	signoff sim signoff/vco.toml osc tank startup --corner $(STUDY_CORNERS) --samples 0 \
+	signoff sim signoff/vco.toml osc tank startup --corner $(STUDY_CORNERS) --samples 0 --schematic \
 	    -D vco_schematic=$(CORE_STUDY) -j 3 --out $(BUILD)/study/core
 	signoff sim signoff/vco.toml varactor --corner $(STUDY_CORNERS) -j 3 --out $(BUILD)/study/core_bank
+
+# The VCO on its composed extraction with the spiral's L at the
+# Greenhouse estimate and 10 % below Mohan, and the schematic's rows on
+# the same sizes and drawn wiring, for the datasheet's section 8.
+study-top: $(VCO_EXTRACT) $(L_CROSSINGS:%=$(BUILD)/thesp/tank_1n0_l%_pi.lib)
+	for scale in $(L_CROSSINGS); do \
+	    signoff sim signoff/vco.toml osc --corner $(STUDY_CORNERS) --samples 0 -j 2 \
+	        -D tank_pi=$(BUILD)/thesp/tank_1n0_l$${scale}_pi.lib --out $(BUILD)/study/top_l$$scale || exit 1; \
+	done
+	signoff sim signoff/vco.toml osc --corner $(STUDY_CORNERS) --schematic -j 2 \
+	    --out $(BUILD)/study/top_schematic
+	signoff sim signoff/vco.toml tank startup --corner $(STUDY_CORNERS) --schematic --samples 0 -j 2 \
+	    --out $(BUILD)/study/top_schematic_step
 
 study: $(BUILD)/thesp/tank_1n0_pi.lib $(L_CROSSINGS:%=$(BUILD)/thesp/tank_1n0_l%_pi.lib)
 	signoff sim signoff/vco.toml varactor tank bias loop settle --corner $(STUDY_CORNERS) --schematic -j 2 --out $(BUILD)/study

@@ -42,16 +42,15 @@ ISEED outn  outp  pwl(0 0 0.5p 60u 1p 0)
 * of XQ1 and XQ2 (V) to osc.dat. appendwrite is set only after the
 * first wrdata, so a rerun in the same folder starts osc.dat afresh.
 *
-* 20 ns holds start-up (slowest at slow_hot and VTUNE 0 V, near 6 ns),
-* the overshoot and the last 50 cycles at 4.4 GHz after both.
-*
-* The 2 ps step was set against a run at 1 ps (VCO datasheet, section
-* 5.4). It reads fmin 0.8 to 0.9 MHz low and fmax 1.6 to 14.3 MHz low,
-* most at fast_cold, where the swing is largest. A low fmax is on the
-* safe side of the band's upper edge, and 0.9 MHz is small against the
-* 305 MHz of cover at the lower edge. At 1.2 V fmax does not settle
-* even at 0.125 ps. Swing, current and start-up at the worst points
-* move by 0.2 % or less.
+* 22 ns at a 4 ps step holds start-up (slowest at slow_hot and VTUNE
+* 0, 7.3 ns on the extracted VCO and 8.6 ns on the schematic), the
+* overshoot and the last 50 cycles at 4.1 GHz after both. On the
+* extracted VCO, 20 ns at 4 ps read fmin 3.3 to 9.7 MHz and fmax 4.5 to
+* 15.1 MHz lower than 24 ns at 2 ps, most at fast_cold, and swing,
+* current and start-up within 0.6 %, in about half the time (VCO
+* datasheet, section 8.5). A low fmax is on the safe side of the band's
+* upper edge, and 9.7 MHz is small against the 380 MHz of margin at the
+* lower edge. At 1.2 V fmax does not settle even at 0.125 ps.
 
 .options klu
 
@@ -61,12 +60,10 @@ set wr_singlescale
 set points = ( 0 0.4 1.2 )
 echo $points > osc_points.txt
 
-* 24 ns: at slow_hot and VTUNE 0 the schematic starts in 8.6 ns, and
-* its last 50 cycles at 4.1 GHz must begin after that
 save outp outn vtune xdut.xcore.tail xdut.xcore.xvp.g xdut.xcore.xvn.g vdd#branch
 foreach vtune_volts $points
   alter vtune dc = $vtune_volts
-  tran 2p 24n 0 2p
+  tran 4p 22n 0 4p
   let vd = v(outp) - v(outn)
   let supply = -i(vdd)
   let oxide_p = v(xdut.xcore.xvp.g) - v(vtune)

@@ -48,11 +48,9 @@ ISEED outn  outp  pwl(0 0 {seed_at} 0 {seed_at + 0.5p} 60u {seed_at + 1p} 0)
 * start-up is counted to 90 % of the settled run's amplitude and not of
 * the step run's own. The 63 ns step run reads a start-up up to the
 * row's 50 ns with the last 50 cycles at 4.1 GHz after it, and the
-* 24 ns settled run a start-up of 8.6 ns (slow_hot, VTUNE 0) as the
-* osc bench does.
+* 22 ns settled run is the osc bench's run.
 *
-* Both runs take a 4 ps step, twice the osc bench's. The envelope needs
-* less than the frequency, and this bench runs four times as long.
+* Both runs take the osc bench's 4 ps step.
 *
 * alterparam needs a reset, and a reset drops an alter, so VTUNE is set
 * after each reset.
@@ -72,7 +70,7 @@ foreach vtune_volts $points
     if $stepped_run = 0
       alterparam stepped = 0
       alterparam seed_at = 0.5p
-      set stop = 24n
+      set stop = 22n
       set data = settled.dat
     else
       alterparam stepped = 1

@@ -347,11 +347,9 @@ below with their state in this release.
        loss.
      - The pi model takes the wiring's inductance and only its
        skin-effect excess over the DC resistance.
-     - tests/wires.test (wires-2.3 to 2.5): planned wires add their
-       whole 5 GHz resistance to the model, drawn wires only the excess
-       over DC, and model and extraction together hold the 5 GHz
-       resistance once. With the planned floorplan the DC part is
-       0.115 ohm per spiral, 8.6 % of the spiral's 1.340 ohm.
+     - Replaced by the fix of finding 16 (section 5): the top cell's
+       wiring is extracted for capacitance only, and the model keeps
+       the wires' whole 5 GHz resistance, planned or drawn.
    * - 12
      - The band row as worded can never pass
      - low
@@ -368,9 +366,8 @@ below with their state in this release.
 The plan gained the floorplan, the corner rows of the lock, a start-up
 bench of its own and a measured CI budget, and was reviewed against the
 landed schematic. The findings that this release covers are listed
-below. Findings 13, 16 and 17 concern the layout. Finding 13 and the
-part of finding 17 that lies in the core are covered with the core's
-layout. Finding 16 and the rest of finding 17 come with the top cell.
+below. Findings 13, 16 and 17 concern the layout, and are covered
+with the core's layout and the top cell.
 
 .. list-table::
    :header-rows: 1
@@ -420,11 +417,30 @@ layout. Finding 16 and the rest of finding 17 come with the top cell.
        rebuild with ``make vco``.
      - tests/varactor.test varactor-5.8 and tests/core.test core-1.2 and
        core-1.3 (one edit of the sizes file moves the netlist and the
-       layout), and the faults item of the full run. The rows still
-       simulate the schematic until the top cell is drawn.
+       layout). ``make vco`` also redraws the top cell, rewrites
+       vco/wires.txt and composes the extracted netlist again, which
+       the rows simulate, and the faults item of the full run catches
+       both faults on it (doc/vco.rst section 9).
+   * - 16
+     - After layout the wires' DC resistance is lost or fixed at its
+       typical value
+     - medium
+     - Magic may write no resistance for a top cell without devices,
+       and where it does, one number at 27 C and typical sheet
+       resistance, 0.072 ohm a side less loss than the model at
+       slow_hot.
+     - The wires' whole 5 GHz resistance stays in the pi model as the
+       rsh_tm2 expression, drawn or planned, and the top cell's wiring
+       is extracted for capacitance only.
+     - tests/wires.test wires-2.4 and 2.5 (the drawn wires add their
+       whole R once), wires-3.4 and wires-3.8 (the drawn share at each
+       locked corner's rsh_tm2 against the skin-depth hand figure),
+       wires-6.4 (the same for the drawn loop in the model that the VCO
+       simulates), and tests/top.test top-3.1 (no resistor of the top
+       cell on OUTP, OUTN or VDD in the composed netlist).
    * - 17
      - The tank wiring inside the core has no inductance in any
-       netlist (the core's part)
+       netlist
      - medium
      - The tank current runs on from the lead ends through the
        coupling MIMs and banks and across the VTUNE strap, and the
@@ -433,10 +449,13 @@ layout. Finding 16 and the rest of finding 17 come with the top cell.
        vco/wires.txt lists the drop to each bank and the VTUNE strap
        between them (doc/vco.rst section 4.2), so the Greenhouse sum
        covers the loop inside the core.
-     - tests/wires.test wires-6.1 (one lead against a hand calculation)
-       and wires-6.2 (the listed loop is closed and holds the core's
-       segments), tests/greenhouse.test greenhouse-4.5 and 4.6 (the
-       collinear leads), and the loop table of doc/vco.rst section 4.2.
+     - tests/wires.test wires-6.1 (one drawn lead against Grover's
+       straight bar), wires-6.2 (the drawn loop is closed and holds
+       the core's segments) and wires-6.3 (the drawn loop against the
+       first plan's 246.3 pH), tests/greenhouse.test greenhouse-4.5 and
+       4.6 (the collinear leads), and the loop table of doc/vco.rst
+       section 4.2. layout/vco.py writes vco/wires.txt from the drawn
+       shapes.
 
 6 Review of the VCO on the schematic
 ====================================

@@ -10,9 +10,10 @@ VDD through two tank_1n0 spirals. The tank is tuned by inversion-mode
 varactors built from the kit's RF MOS device, and the pair is biased by
 an NMOS tail mirror from a 50 uA reference at IBIAS. It runs from 1.2 V
 and covers 4.8 to 5.2 GHz at the three locked corners. In this release
-the core is drawn and extracted (section 7), and the top cell with the
-spirals is not, so the specification's rows are still held on the
-schematic, with the planned tank wiring of section 4.
+the VCO is drawn whole, the core (section 7) and the top cell with the
+two spirals and the tank wiring (section 8), and the specification's
+rows are held on the composed extraction of section 8.2. Every binding
+row holds there but the start-up from a supply step (section 8.4).
 
 The extraction of the first drawing moved the band's low edge to
 within 24 MHz of 4.8 GHz, and the bank was widened from 60 to 90
@@ -20,8 +21,8 @@ fingers and the fixed MIM cut from 112 fF to about 52 fF (section 7.4).
 Sections 2, 3, 5 and 6 give the figures of the previous release's
 schematic (60 fingers, 112 fF, the earlier plan's wiring of 246.3 pH
 and a 20 ns osc record), on which the device choices were made.
-Section 7 gives this release's circuit on its extraction and on the
-schematic.
+Sections 7 and 8 give this release's circuit on its extraction and on
+the schematic.
 
 The ports are listed below.
 
@@ -636,18 +637,23 @@ lead to the right spiral's LA, out of its LB, across the VDD link into
 the left spiral's LB, and from its LA along the left lead to the left
 bank. Inside the core it drops from each lead through the coupling
 MIM's plates to its bank and crosses the axis on the Metal3 VTUNE strap
-between the banks. The lead ends sit at x = +-13 and the banks at
-x = +-13.2 to 45.2 (centres +-29.2), so the path inside the core is
-25 um down each side and 58.4 um across.
-The fixed MIM lies on the axis between the two lead ends. vco/wires.txt
-lists every segment of this loop (state planned), the three inside the
-core as lines of the leads' width. ``thesp pi`` sums their partial self
-and mutual inductance by the Greenhouse method and adds half of the
-loop to each spiral's series branch. The two leads lie on one line, and
-their mutual term takes the strip's own geometric mean distance,
-e^-1.5 w (tests/greenhouse.test greenhouse-4.5 holds it to the
-collinear filament formula). The figures below are from the model that
-``make`` writes (build/thesp/tank_1n0_pi.lib).
+between the banks. The leads reach into the core to x = +-12.5 over
+the coupling MIMs, and each bank's fingers span x = +-12 to +-44.05
+under its VTUNE strip, so the path inside the core drops 25 um at the
+fingers' centre (x = +-28.025) on each side and crosses 56.05 um. The
+fixed MIM lies on the axis between the two lead ends.
+
+layout/vco.py writes vco/wires.txt (state drawn) from the shapes of the
+top cell as it draws them: the leads and the VDD link from their
+TopMetal2 boxes to the IND edges, and the three segments inside the
+core from the bank's VTUNE strip and the strap, taken as lines of the
+leads' width. ``thesp pi`` sums their partial self and mutual
+inductance by the Greenhouse method and adds half of the loop to each
+spiral's series branch. The two leads lie on one line, and their
+mutual term takes the strip's own geometric mean distance, e^-1.5 w
+(tests/greenhouse.test greenhouse-4.5 holds it to the collinear
+filament formula). The figures below are from the model that ``make``
+writes (build/thesp/tank_1n0_pi.lib).
 
 .. list-table::
    :header-rows: 1
@@ -659,21 +665,30 @@ collinear filament formula). The figures below are from the model that
      - 506.0 um
      - 253.0 um
    * - Inductance
-     - 206.5 pH
-     - 103.3 pH
-   * - Resistance at 5 GHz
+     - 206.9 pH
+     - 103.5 pH
+   * - Resistance at 5 GHz, tt
      - 0.7161 ohm
      - 0.3580 ohm
-   * - Resistance at DC
+   * - Resistance at DC, tt
      - 0.2783 ohm
      - 0.1392 ohm
 
-The loop is 10 um longer than the plan's 496 um, yet 40 pH lower,
-because the leads and the link now run in opposite directions 64 um
-apart. The wiring adds 10.4 % to the spiral's 0.991 nH. The planned
-wires carry their whole resistance at 5 GHz in the model. The wires'
-capacitance is not in the model. It comes with the extraction of the
-drawn top cell.
+One drawn lead (lead_p, 85.975 um) has a self inductance within 0.5 %
+of Grover's straight bar of 20 by 3 um (tests/wires.test wires-6.1).
+The drawn loop is 16.0 % under the 246.3 pH of the first plan, which
+ran 50 um leads down to a core below the spirals and a 268 um link
+across them (wires-6.3). Here the leads and the link run in opposite
+directions 64 um apart, and the VTUNE run 25 um from the leads, so
+their mutual terms take inductance off a loop of about the same
+length. The wiring adds 10.4 % to the spiral's 0.991 nH. Its whole
+resistance at 5 GHz stays in the model as the rsh_tm2 expression, so
+that it follows the corners (wires-6.4 holds it to the skin-depth hand
+figure at each corner), and the top cell's wiring is extracted for
+capacitance only (section 8.2). The 218 um of the loop that lie in the
+core also have their resistance in the core's RC extraction, so that
+part is counted twice. The model's share of it is 0.31 ohm of the loop
+at tt, which lowers the tank Q a little and errs on the safe side.
 
 4.3 Band on the new wiring
 --------------------------
@@ -1129,7 +1144,7 @@ tank Q at slow_hot of 9.16 with L 5.2 % low and 8.68 with L 10 % low
 stays while its L falls. The crossings of passives against
 transistors (slow spiral and capacitors with fast transistors, and the
 reverse) have not been run: they need corners that mix the kit's
-model sections, which the locked corners do not hold (section 9).
+model sections, which the locked corners do not hold (section 10).
 
 5.6 Supply step
 ---------------
@@ -1229,7 +1244,7 @@ must allow for that. Smaller bias resistors would shorten it at the
 cost of tank Q.
 
 5.7 Start-up from a supply step
-------------------------------
+-------------------------------
 
 The startup row is read from a supply step by the startup bench
 (benches/startup.sp, measured by benches/startup_post.tcl). Each
@@ -1817,17 +1832,448 @@ signoff/pending.
      - 5,126.6 um2
      - 40,656 um2
 
-8 Planted faults
+8 Top cell and its extraction
+=============================
+
+8.1 Top cell
+------------
+
+The top cell vco is drawn by layout/vco.py in KLayout's batch mode. It
+places the core of section 7 on the axis and two tank_1n0 spirals
+read from build/layout/tank_1n0.gds, turned as section 4.1 describes,
+and draws the output leads and the VDD link on TopMetal2 from the
+core's edge at x = +-84 to the IND edges at x = +-114, where the
+spirals' LA and LB stubs meet them. A Metal1 strap on each side joins
+the bias block's VSS bar to the spiral's substrate tie. The spirals'
+own LA and LB texts on TopMetal2 are removed, so that their pins take
+the top cell's names. The ports are labelled on metal in the top cell
+as listed below, the supplies on both sides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place (um)
+   * - OUTP, OUTN
+     - TopMetal2
+     - x = +-99, y = 20, on the output leads
+   * - VDD
+     - TopMetal2
+     - x = +-99, y = 84, on the VDD link
+   * - VSS
+     - Metal1
+     - x = +-99, y = 101.4, on the straps to the spiral ties
+   * - VTUNE
+     - Metal3
+     - x = 0, y = 1, the core's lower edge
+   * - IBIAS
+     - Metal2
+     - the core's upper edge
+
+The top cell's bounding box is 777 by 242.5 um, 188,422.5 um2 as signoff
+reads it (vco.area_um2), against the area row's 250,000 um2. The
+picture below (doc/vco_top.png, written by layout/render.py from
+build/layout/vco.gds) shows the two spirals, the leads and the link,
+and the core between them.
+
+.. image:: vco_top.png
+   :width: 100 %
+
+The same script writes vco/wires.txt from the shapes that it draws
+(section 4.2), so the wires file follows the layout and is never typed
+by hand. The top cell passes signoff's drc, and its lvs runs on the
+kit's KLayout deck, since it holds the inductor2 devices.
+
+8.2 Composed extraction
+-----------------------
+
+Magic cannot extract an inductor, so the VCO is signed off on a
+netlist of its own, build/vco/vco_extracted.spice, named as the cell's
+extracted netlist in signoff/vco.toml. tools/vco_extracted.tcl composes
+it from what ``make vco`` built, in three parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Source
+     - Content
+   * - core
+     - build/extracted/vco_core.spice (``signoff extract``, RC)
+     - 234 devices, 3,600 resistors and 160 capacitors of wiring
+   * - spirals
+     - build/thesp/tank_1n0_extracted.spice (``thesp pi``)
+     - two inductor2 instances with shunt=0, each with its two shunt
+       branches in plain numbers at rho_sub = 0.375 ohm m, the corner
+       value of lowest Q
+   * - top-level wiring
+     - build/extracted/vco_wiring.spice (tools/vco_wiring.py and
+       tools/vco_wiring.tcl, Magic, capacitance only)
+     - 5.84 fF on each of OUTP and OUTN and 11.71 fF on VDD, 23.4 fF
+       in all
+
+The netlist is flat, as signoff's own extractions are. The core's
+elements and inner nets take the prefix of its instance (xcore_tail
+for XCORE's TAIL), which is where signoff looks for the benches' probes
+of xdut.xcore.tail and xdut.xcore.xvp.g, and the ground node 0 that
+signoff ties each floating piece to stays global. The spirals and the
+wiring are placed as the schematic places XLP and XLN, every net under
+the top cell's name, so no spiral pin is left under a label of its
+own. The wiring part is extracted from a copy of the top cell without
+the core and without the spiral metal inside IND (tools/vco_wiring.py),
+since the spirals' metal is in their pi model. The tank loop's
+inductance and its whole 5 GHz resistance are in the pi model's series
+branch (section 4.2), so the top-level part holds no resistor on OUTP,
+OUTN or VDD.
+
+tests/top.test holds the composed netlist to the schematic: every
+device once with the same sizes (180 RF fingers of 8 by 0.13 um, 34
+mirror fingers of 7 by 0.5 um, two npn13G2, four MIMs of 10,234.81 um2
+in all, four rhigh resistors and two inductor2 with shunt=0), no net
+named LA or LB, the probe nets present, no resistor of the top level
+on the tank nets, and the composer's refusals of a missing or garbled
+input. signoff's pex passes on it with 1,365 fF of wiring, at least half
+of what Magic finds on the whole layout.
+
+8.3 Rows after extraction
+-------------------------
+
+The full sign-off run on the top cell (``signoff run signoff/vco.toml
+-j 4``, build/signoff/vco) simulated every row on the composed netlist.
+The worst figure of each row at each corner is listed below, beside the
+schematic's from the same benches on the same sizes and drawn wiring
+(``make study-top``, build/study/top_schematic and
+build/study/top_schematic_step). The sampled rows give the worst of the
+eight mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, extracted / schematic
+     - slow_hot, extracted / schematic
+     - fast_cold, extracted / schematic
+     - Limit
+   * - band (cover_mhz)
+     - 293.7 / 152.4
+     - 281.2 / 146.7
+     - 270.1 / 110.0
+     - at least 0
+   * - fmin / fmax (GHz), extracted
+     - 4.3920 / 5.4937
+     - 4.4121 / 5.4812
+     - 4.3666 / 5.4701
+     - 4.8 / 5.2
+   * - fmin / fmax (GHz), schematic
+     - 4.1099 / 5.3524
+     - 4.1348 / 5.3467
+     - 4.0822 / 5.3100
+     - 4.8 / 5.2
+   * - core_current, eight samples (mA)
+     - 1.0176 / 0.9928
+     - sampled at tt only
+     - sampled at tt only
+     - at most 3
+   * - swing, eight samples (mVpp)
+     - 711.2 / 668.2
+     - sampled at tt only
+     - sampled at tt only
+     - at least 400
+   * - core_current_corners (mA)
+     - 0.9735 / 0.9692
+     - 0.9342 / 0.9273
+     - 1.0331 / 1.0344
+     - at most 3
+   * - swing_corners (mVpp)
+     - 722.5 / 704.7
+     - 530.0 / 482.7
+     - 931.7 / 987.7
+     - at least 400
+   * - startup (ns)
+     - 9999 / 9999
+     - 9999 / 9999
+     - 9999 / 9999
+     - at most 50
+   * - tank_q
+     - 11.179 / 12.624
+     - 9.378 / 9.284
+     - 14.140 / 15.554
+     - at least 8
+   * - area (um2)
+     - 188,422.5
+     - the same cell
+     - the same cell
+     - at most 250,000
+
+Every binding row but startup holds after extraction. The extracted
+VCO runs 277 to 284 MHz above the schematic at fmin and 134 to 160 MHz
+above it at fmax, because the extracted bank holds less capacitance
+than the schematic's (section 7.3), and
+the re-centring of section 7.4 set the sizes on the extraction. The
+least
+margins are the high band edge at fast_cold (270.1 MHz of cover, fmax
+5.4701 GHz), the swing at slow_hot (530.1 mVpp, 33 % over 400) and the
+tank Q at slow_hot (9.378, 17 % over 8, at VTUNE 0.4 V where f0 is
+5.185 GHz). The area is the top cell's bounding box, 188,422.5 um2.
+
+8.4 Start-up
+------------
+
+The startup row misses after extraction as it did on the schematic
+(section 5.7). The startup bench read the figures below on the
+composed netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VTUNE 0: start-up, oxide peak
+     - VTUNE 0.4 V: step swing over settled swing
+     - VTUNE 1.2 V: start-up, oxide peak
+   * - tt
+     - 6.895 ns, 1.730 V
+     - 76.8 %
+     - 5.658 ns, 1.143 V
+   * - slow_hot
+     - 10.007 ns, 1.644 V
+     - 74.0 %
+     - 6.632 ns, 1.145 V
+   * - fast_cold
+     - 5.935 ns, 1.805 V
+     - 80.5 %
+     - 4.932 ns, 1.140 V
+
+At VTUNE 0 and 1.2 V the VCO starts within 10 ns of the supply step.
+At VTUNE 0.4 V, where the bank's capacitance is steepest in its gate
+voltage, the swing 63 ns after the step is still 20 to 26 % under its
+settled value, because each bank's gate, kicked up through its 70 um
+coupling MIM when OUTP and OUTN rise with VDD, settles back to VB
+through the 22.5 kohm bias resistor with a time constant near 0.5 us.
+The bench therefore prints the failing 9999 ns at every corner, and
+vco:spec:startup stays pending. The oxide peak at VTUNE 0 after the
+step (1.64 to 1.81 V) comes from the same kick. A lower bias
+resistance would shorten the settling only at a cost in tank Q (the
+bias resistors already take about 3 % of it), so the mend is a
+power-up assist that ties the gates to their bias for the first tens of
+nanoseconds after the step.
+
+Such an assist was designed on the schematic (build/study/assist, the
+osc, tank and startup benches at 20 ns, not drawn). An nMOS from the
+gate to VB does nothing, because with its gate at 1.2 V it cannot pass
+the 0.84 to 1.0 V there, and VB itself is too weak (about 14 kohm from
+the divider) to hold the kicked gates. The circuit that worked holds a
+pulse line PUB low for about 12 ns after the step, from an rhigh and a
+20 um MIM squared by two inverters. While PUB is low a pMOS header
+powers a stiff divider of ten 2 by 2 um rhigh units with the bias
+divider's 3 to 7 ratio (VB2, about 200 ohm), a 20 um pMOS in each bank
+ties the gate to VB2 and a 2 um pMOS ties VB to it. At the operating
+point PUB is at VDD, VB2 at 0 V, and VB and the gates are unchanged.
+Its figures are listed below against the schematic without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schematic
+     - Corner
+     - Start-up at VTUNE 0 / 0.4 / 1.2 V (ns)
+     - cover_mhz
+     - tank Q
+   * - without assist
+     - tt
+     - 8.69 / fails (78.7 %) / 6.46
+     - 152.4
+     - 12.62
+   * - with assist
+     - tt
+     - 14.12 / 13.54 / 13.66
+     - 122.6
+     - 12.64
+   * - with assist
+     - slow_hot
+     - about 22 / 16.26 / 15.09
+     - settled run late at VTUNE 0
+     - 9.29
+   * - with assist
+     - fast_cold
+     - 11.65 / 11.55 / 11.20
+     - 82.6
+     - not run
+
+With the assist the step run ends at 100 to 102 % of the settled swing
+at VTUNE 0.4 V, and every point starts within 22 ns. The switches'
+off capacitance costs about 30 MHz of cover, which the fixed MIM can
+give back, and the oxide peak after the step falls only from 1.727 to
+1.685 V at tt, because it comes from the common-mode ring in the first
+0.3 ns, before the assist acts. The assist adds about 124 um of pMOS
+width, a 20 um MIM and eleven rhigh resistors, and draws about 1.8 mA
+only during the pulse. It is not yet drawn, so the row stays pending.
+Its mismatch, its run on the extraction and a slow supply ramp (which
+gives no pulse, and spreads the kick as well) are still to be run.
+
+8.5 Record length and time step
+-------------------------------
+
+The osc bench now runs each tuning point for 22 ns at a 4 ps step,
+and the startup bench's settled run for 22 ns, in place of 24 ns at
+2 ps. The step was chosen on the composed netlist: a run at 24 ns and
+2 ps (build/study/top) and one at 20 ns and 4 ps (build/study/osc20_4),
+both with the bank's drop then placed at the MIM plate's centre
+(200.4 pH of loop), read the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin (GHz), 2 ps / 4 ps
+     - fmax (GHz), 2 ps / 4 ps
+     - swing_mvpp, 2 ps / 4 ps
+     - run time (s), 2 ps / 4 ps
+   * - tt
+     - 4.4018 / 4.3985
+     - 5.5065 / 5.5020
+     - 720.1 / 720.2
+     - 291 / 140
+   * - slow_hot
+     - 4.4218 / 4.4185
+     - 5.4958 / 5.4893
+     - 527.9 / 528.1
+     - 285 / 117
+   * - fast_cold
+     - 4.3763 / 4.3666
+     - 5.4853 / 5.4702
+     - 929.2 / 931.8
+     - 320 / 182
+
+The 4 ps step reads fmin 3.3 to 9.7 MHz and fmax 4.5 to 15.1 MHz low,
+most at fast_cold, and swing, current and start-up within 0.6 %. A low
+fmax is on the safe side of the band's upper edge, and 9.7 MHz is
+small against the 380 MHz of margin at the lower edge. The run times
+are wall times with four to six runs side by side, so they give the
+ratio (0.41 to 0.57) only roughly. The record was first cut to 20 ns,
+but the schematic starts in 8.6 ns at slow_hot and VTUNE 0 and its last
+50 cycles at 4.13 GHz then began at 7.8 ns, so that point was invalid.
+At 22 ns they begin at 9.8 ns on the schematic and at 10.7 ns on the
+composed netlist, whose slowest start is 7.31 ns.
+
+8.6 Inductance uncertainty
+--------------------------
+
+The spiral's L is Mohan's current-sheet value, and the Greenhouse sum
+puts it 5.2 % lower for tank_1n0. The osc bench ran on the composed
+extraction with the pi model's L1 scaled by 0.948 (the Greenhouse
+estimate) and by 0.900 (10 % below Mohan), which scales the half of
+the tank wiring that L1 carries too (``make study-top``,
+build/study/top_l948 and build/study/top_l900). The figures are listed
+below beside the run at Mohan's L of section 8.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L1
+     - Corner
+     - fmin (GHz)
+     - fmax (GHz)
+     - cover_mhz
+     - swing_mvpp
+     - start-up at VTUNE 0 (ns)
+   * - Mohan
+     - tt
+     - 4.3921
+     - 5.4936
+     - 293.6
+     - 722.5
+     - 4.640
+   * - Mohan
+     - slow_hot
+     - 4.4122
+     - 5.4812
+     - 281.2
+     - 530.1
+     - 7.312
+   * - Mohan
+     - fast_cold
+     - 4.3666
+     - 5.4701
+     - 270.1
+     - 931.8
+     - 3.725
+   * - 0.948
+     - tt
+     - 4.5087
+     - 5.6444
+     - 291.3
+     - 682.0
+     - 4.664
+   * - 0.948
+     - slow_hot
+     - 4.5275
+     - 5.6273
+     - 272.5
+     - 495.1
+     - 7.674
+   * - 0.948
+     - fast_cold
+     - 4.4839
+     - 5.6256
+     - 316.1
+     - 881.5
+     - 3.681
+   * - 0.900
+     - tt
+     - 4.6251
+     - 5.7941
+     - 174.9
+     - 644.5
+     - 4.698
+   * - 0.900
+     - slow_hot
+     - 4.6425
+     - 5.7729
+     - 157.5
+     - 462.1
+     - 8.113
+   * - 0.900
+     - fast_cold
+     - 4.6010
+     - 5.7798
+     - 199.0
+     - 835.1
+     - 3.641
+
+The band holds at both, so no crossing is lost. At 10 % below Mohan the
+low edge sets the cover, 157.5 MHz at slow_hot, and the swing falls to
+462.1 mVpp there, still 15 % over the limit. Were the band lost at the
+low edge, the fixed MIM (5.9 um, about 52 fF) would be the one to grow,
+since it moves fmin and fmax together. The start at slow_hot and VTUNE
+0 grows to 8.11 ns. These runs took the 20 ns record that section 8.5
+replaced, whose last 50 cycles there began at 9.2 ns.
+
+8.7 Simulation time
+-------------------
+
+In the sign-off run of section 8.3, four runs side by side with four
+more on the other cores, one osc run (three tuning points of 22 ns at
+4 ps) took 145 to 220 s on the composed netlist and one startup run
+(three points of 22 and 63 ns) 515 to 757 s. The rows take eleven osc runs (tt, eight samples and two
+corners), three startup runs and three tank runs, and each circuit
+fault three osc runs after its rebuild. At the earlier 24 ns and 2 ps
+the composed netlist's osc runs took 285 to 320 s with four side by
+side (section 8.5), against about 185 s for the schematic alone on one
+core (section 7.6), so the shorter record and the coarser step more
+than pay for the extraction's 3,600 resistors and 160 capacitors.
+
+9 Planted faults
 ================
 
 Each fault of the specification is a patch in tests/faults/ that
 signoff applies to a copy of the project in its faults item. The two
 circuit faults patch vco/sizes.txt, the one source of the netlists and
-the layout, and rebuild both with ``make vco`` (design review finding
-13). They are listed below with what the full sign-off run of this
-release (.ci/run on a clean clone at commit db640d2) read under them.
-The rows still simulate the schematic, so each catch comes from the
-regenerated netlists.
+the layout, and rebuild with ``make vco``, which redraws the core and
+the top cell, rewrites vco/wires.txt and the pi model, and composes the
+extracted netlist again (design review finding 13), in 17 s. They are
+listed below with what the full sign-off run of section 8.3 read
+under them on the composed netlist.
 
 .. list-table::
    :header-rows: 1
@@ -1839,31 +2285,26 @@ regenerated netlists.
    * - varactor_band
      - every finger of both banks 12 um wide in place of 8 um
      - band
-     - cover_mhz -549.3 at tt and -556.3 at fast_cold, fmax 4.651 and
-       4.644 GHz. At slow_hot VTUNE 0 is invalid and every figure fails
+     - cover_mhz -305.2 at tt and -306.1 at fast_cold, fmax 4.8948 and
+       4.8939 GHz. At slow_hot VTUNE 0 starts in 14.1 ns, after its last
+       50 cycles begin, and every figure fails
    * - tail_starve
      - tail copies cut from sixteen to eight, the tail halved
      - swing_corners
-     - swing_mvpp 301.7 at tt (VTUNE 0), 294.4 at slow_hot (VTUNE
-       0.4 V), 432.7 at fast_cold
+     - swing_mvpp 303.3 at tt (VTUNE 0). At slow_hot VTUNE 0 does not
+       start (2.6 mVpp) and every figure fails. fast_cold holds at
+       403.6 mVpp
 
-Both faults are caught by their rows (faults item, 3 of 3, 542 s).
-Under varactor_band the band falls to 3.56 to 4.65 GHz, and the catch
-comes from the band itself at tt and fast_cold. At slow_hot and VTUNE 0
-the start-up (18.7 ns) ends after the last 50 cycles begin, so that
-corner prints failing values too.
+Both faults are caught by their rows (faults item, 3 of 3, 409 s).
+Under varactor_band the band falls to 3.83 to 4.89 GHz, and the catch
+comes from the band itself at tt and fast_cold. Under tail_starve the
+core draws 0.49 to 0.52 mA, and the catch comes from the swing itself
+at tt (303.3 mVpp) and from a dead point at slow_hot, while fast_cold
+passes by 3.6 mVpp. The shorted_turn fault makes the geometry check
+print "shorted turn" as before.
 
-The tail_starve fault names swing_corners, three runs, where the
-sampled swing row would take eight. With the tail halved to 0.5 mA of
-supply every point at tt oscillates and settles, and the worst swing,
-301.7 mVpp at VTUNE 0, fails the row. At slow_hot the VCO does not start
-at VTUNE 0 (0.5 mVpp, a dead point), and VTUNE 0.4 V settles at
-294.4 mVpp, under the limit too. fast_cold holds at 432.7 mVpp. The
-catch therefore comes from the swing itself at two corners, not from
-the validity rules alone.
-
-9 Open items
-============
+10 Open items
+=============
 
 The items below are open in this release. Those that the specification
 holds stand in signoff/pending.
@@ -1873,48 +2314,43 @@ holds stand in signoff/pending.
 
    * - Item
      - State
-   * - Layout
-     - The core is drawn and passes drc, lvs and pex, and the rows but
-       startup hold on its extraction (section 7.5). The top cell with
-       the spirals is not drawn, so signoff holds the rows on the
-       schematic and area is not measured.
+   * - Start-up from a supply step
+     - The startup row is unmet on the composed extraction. At VTUNE
+       0.4 V the swing stays at 74.0 to 80.5 % of its settled value
+       63 ns after the step, because the varactor gates settle to VB
+       over about 0.5 us (section 8.4). A power-up assist for the gate
+       bias is not drawn.
+   * - Oxide after power-up
+     - After a supply step the gate-oxide voltage of the thin-oxide
+       bank reaches 1.64 to 1.81 V at VTUNE 0 until the gates settle,
+       over the 1.2 V class (section 8.4). No row holds it.
    * - Phase noise
      - The pnoise bench is not built. The row is a stretch row and gates
        nothing.
    * - Crossings
-     - The osc bench has run outside CI at ss, 1.14 V, -40 C, at ff,
-       1.14 V, 125 C and with L 5.2 % and 10 % below Mohan, and every
-       row holds there (section 5.5). The crossings of passives against
-       transistors have not run (thesp:crossings).
+     - The osc bench has run outside CI at ss, 1.14 V, -40 C and at ff,
+       1.14 V, 125 C on the schematic (section 5.5), and with L 5.2 %
+       and 10 % below Mohan on the composed extraction (section 8.6).
+       The crossings of passives against transistors have not run
+       (thesp:crossings).
    * - Oxide margin
      - In steady oscillation the bank's peak oxide voltage reaches
-       1.146 V at fast_cold, 4.5 % below the 1.2 V class. A larger swing after layout, or a
-       crossing with more supply, would take it closer.
+       1.074 V at fast_cold on the composed extraction, 10.5 % below the
+       1.2 V class.
    * - Tank Q margin
-     - 6.7 % at slow_hot on the extracted core (8.537, section 7.5),
-       against a spiral that may be 15 % worse than modelled. The plan's
-       design figure of 10 on the model is not reached.
+     - 17 % at slow_hot on the composed extraction (9.378, section 8.3),
+       against a spiral that may be 15 % worse than modelled.
    * - Gate contacts counted twice
      - The core's extraction holds the bank's gate contacts, which the
        RF model also holds, about 0.2 ohm per bank (section 7.2,
        tests/bank.test bank-3.5).
-   * - Wire capacitance
-     - The core's is in its extraction. The top cell's leads and link
-       are not yet; the high band edge keeps 286 MHz of cover on the
-       extracted core for them.
-   * - Start-up from a supply step
-     - The startup row is unmet on the schematic and on the extracted
-       core. At VTUNE 0.4 V the swing stays at 74 to 79 % of its
-       settled value 63 ns after the step on the extracted core (78 to
-       84 % at 60 fingers on the schematic, section 5.7), because the
-       varactor gates settle to VB over about 0.5 us. A power-up assist
-       for the gate bias is not drawn.
-   * - Oxide after power-up
-     - After a supply step the gate-oxide voltage of the thin-oxide
-       bank reaches 1.71 to 1.90 V at VTUNE 0 until the gates settle
-       (1.64 to 1.81 V on the extracted core at 90 fingers), over the
-       1.2 V class (sections 5.7 and 7.5). No row holds it.
+   * - Loop resistance in the core counted twice
+     - The 218 um of the tank loop inside the core carry their
+       resistance in the pi model and in the core's RC extraction,
+       0.31 ohm of the loop at tt in the model (section 4.2). It errs
+       towards a lower tank Q.
    * - Record length
-     - The osc bench's record is 24 ns and the startup bench's settled
-       run 24 ns, so a start-up of 8.6 ns at slow_hot and VTUNE 0 on the
-       schematic still leaves the last 50 cycles after it (section 7.4).
+     - The osc bench's record is 22 ns. The slowest start on the
+       composed extraction (7.31 ns, slow_hot, VTUNE 0) leaves its last
+       50 cycles 3.4 ns to spare, and the schematic's (8.6 ns) 1.2 ns
+       (section 8.5).

@@ -113,7 +113,8 @@ def draw(layout, sizes):
     # VTUNE across the axis and down to the lower edge
     tune_p = pin(bank_p, "VTUNE", "Metal3")
     tune_n = pin(bank_n, "VTUNE", "Metal3")
-    kit.paint(top, "Metal3", kit.box(tune_n.right - 0.5, VTUNE[0], tune_p.left + 0.5, VTUNE[1]))
+    tune = kit.box(tune_n.right - 0.5, VTUNE[0], tune_p.left + 0.5, VTUNE[1])
+    kit.paint(top, "Metal3", tune)
     kit.paint(top, "Metal3", kit.box(-2.0, 0.0, 2.0, VTUNE[1]))
 
     # risers under the VDD strap
@@ -150,7 +151,13 @@ def draw(layout, sizes):
     kit.label(top, "Metal3", "VTUNE", 0.0, 1.0)
     kit.label(top, "Metal2", "IBIAS", ibias.center().x, ibias.top - 0.5)
     kit.label(top, "Metal2", "VSS", pair_vss.center().x, pair_vss.top + 2.0)
-    return top, {}
+
+    # the tank loop's path, for the top cell's wires file
+    return top, {"OUTP": [("TopMetal2", lead_p), ("TopMetal1", plate_p)],
+                 "OUTN": [("TopMetal2", lead_n), ("TopMetal1", plate_n)],
+                 "VTUNE": [("Metal3", tune), ("Metal3", tune_p), ("Metal3", tune_n)],
+                 "VDD": [("TopMetal2", link)],
+                 "IBIAS": [("Metal2", ibias)]}
 
 
 if __name__ == "__main__":

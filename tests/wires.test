@@ -211,15 +211,17 @@ test wires-2.3 {planned: each spiral adds half the whole 5 GHz R} -body {
     dict get [::thesp::wires::share [::thesp::wires::read [wires one $head $wire]] 5e9] r
 } -match tight -result [expr {$hand_ac / 2.0}]
 
-test wires-2.4 {drawn: each spiral adds half the excess over DC} -body {
+# The drawn top cell's wiring is extracted for capacitance only (design
+# review finding 16), so the model keeps the whole R once drawn too
+test wires-2.4 {drawn: each spiral adds half the whole 5 GHz R} -body {
     set drawn_one [wires drawn_one [string map {planned drawn} $head] $wire]
     dict get [::thesp::wires::share [::thesp::wires::read $drawn_one] 5e9] r
-} -match tight -result [expr {($hand_ac - $hand_dc) / 2.0}]
+} -match tight -result [expr {$hand_ac / 2.0}]
 
-# Two spirals in the model, and the wire's DC R in extraction once drawn
-test wires-2.5 {model and extraction together hold the 5 GHz R once} -body {
+# Two spirals in the model, and no wiring R in the extraction
+test wires-2.5 {the model holds the 5 GHz R once in either state} -body {
     set total {}
-    foreach {state extraction} [list planned 0.0 drawn $hand_dc] {
+    foreach {state extraction} [list planned 0.0 drawn 0.0] {
         set path [wires sum_$state [string map [list planned $state] $head] $wire]
         set share [dict get [::thesp::wires::share [::thesp::wires::read $path] 5e9] r]
         lappend total [tight $hand_ac [expr {2.0 * $share + $extraction}]]
@@ -267,9 +269,26 @@ test wires-3.3 {planned: R1 at the typical corner is the old R plus the share} -
     series [file join $with hand_1n0_pi.lib] 0.011 0.018
 } -match tight -result [expr {[dict get $model r] + [dict get $planned_share r]}]
 
-test wires-3.4 {drawn: R1 at the typical corner adds only the excess} -body {
+test wires-3.4 {drawn: R1 at the typical corner is the planned one} -body {
     series [file join $with_drawn hand_1n0_pi.lib] 0.011 0.018
-} -match tight -result [expr {[dict get $model r] + [dict get $drawn_share r]}]
+} -match tight -result [series [file join $with hand_1n0_pi.lib] 0.011 0.018]
+
+# The share at each locked corner's rsh_tm2 against the skin-depth hand
+# figure of the same wires: rsh * L / (w delta (1 - exp(-t/delta))) with
+# delta = sqrt(2 rsh t / (omega mu0)), half of it per spiral
+proc hand_share {rsh length width} {
+    set omega [expr {2.0 * acos(-1) * 5e9}]
+    set resistivity [expr {$rsh * 3e-6}]
+    set delta [expr {sqrt(2.0 * $resistivity / ($omega * 4e-7 * acos(-1)))}]
+    expr {$resistivity * $length * 1e-6 / ($width * 1e-6 * $delta * (1.0 - exp(-3e-6 / $delta))) / 2.0}
+}
+
+foreach {corner rsh} {tt 0.011 slow_hot 0.0145 fast_cold 0.0075} {
+    test wires-3.8.$corner "drawn: the share in R1 at $corner's rsh_tm2 against the hand figure" -body {
+        expr {[series [file join $with_drawn hand_1n0_pi.lib] $rsh 0.018]
+              - [series [file join $plain hand_1n0_pi.lib] $rsh 0.018]}
+    } -match within -result [hand_share $rsh [::thesp::wires::length [::thesp::wires::read $drawn]] 20]
+}
 
 test wires-3.5 {the share in R1 follows rsh_tm2} -body {
     expr {[series [file join $with hand_1n0_pi.lib] 0.0145 0.021]
@@ -481,13 +500,30 @@ test wires-5.usage {usage names -wires} -body {
 # The right lead of vco/wires.txt, 84.8 um of 20 um TopMetal2, 3 um
 # thick, by hand: 2e-7 * 84.8e-6 * (ln(169.6/23) + 0.50049 + 23/254.4)
 #   = 2e-7 * 84.8e-6 * (1.99795 + 0.50049 + 0.09041) = 4.3907e-11 H
-test wires-6.1 {one lead of the floorplan against the hand self term} -body {
-    set floor [::thesp::wires::read [file join $root vco wires.txt]]
-    set lead [lsearch -inline -index 1 [lmap segment [dict get $floor segments] {list $segment [dict get $segment name]}] lead_p]
-    set segment [lindex $lead 0]
-    format %.4e [::thesp::greenhouse::self [dict get $segment length] [dict get $floor width] \
-        [::thesp::process::value t_tm2]]
-} -result 4.3907e-11
+# Grover's straight bar of rectangular section, in nH with lengths in
+# cm: 2 l (ln(2 l / (w + t)) + 0.50049 + (w + t) / (3 l))
+proc grover {length width thickness} {
+    set l [expr {$length * 1e-4}]
+    set sum [expr {($width + $thickness) * 1e-4}]
+    expr {2.0 * $l * (log(2.0 * $l / $sum) + 0.50049 + $sum / (3.0 * $l)) * 1e-9}
+}
+
+# The drawn loop of vco/wires.txt, one segment by name
+proc drawn_segment {name} {
+    set floor [::thesp::wires::read [file join $::root vco wires.txt]]
+    foreach segment [dict get $floor segments] {
+        if {[dict get $segment name] eq $name} {
+            return [list $floor $segment]
+        }
+    }
+    error "vco/wires.txt has no segment $name"
+}
+
+test wires-6.1 {one drawn lead against Grover's straight bar} -body {
+    lassign [drawn_segment lead_p] floor segment
+    ::thesp::greenhouse::self [dict get $segment length] [dict get $floor width] [::thesp::process::value t_tm2]
+} -match within -result [grover [dict get [lindex [drawn_segment lead_p] 1] length] 20 \
+    [::thesp::process::value t_tm2]]
 
 # Every segment inside the core is listed, and the loop closes on
 # itself from the right bank back to the right bank
@@ -504,6 +540,29 @@ test wires-6.2 {the floorplan's loop is closed and reaches into the core} -body 
     }
     list $gaps [lsort [lmap segment $segments {dict get $segment name}]]
 } -result {0 {lead_n lead_p link plate_n plate_p vtune}}
+
+# The first plan ran 50 um leads down to a core below the spirals and a
+# 268 um link across them. The drawn core sits between the spirals, so
+# the leads and the link are shorter, and the loop's two long sides
+# (leads and link, and the VTUNE run) lie 64 and 25 um apart with
+# opposite currents, which takes mutual inductance off.
+test wires-6.3 {drawn loop against the first plan's 246 pH} -body {
+    set first [::thesp::wires::inductance [::thesp::wires::read [file join $root tests cases wires_first_plan.txt]]]
+    set drawn [::thesp::wires::inductance [::thesp::wires::read [file join $root vco wires.txt]]]
+    list [format %.1f [expr {$first * 1e12}]] [format %.1f [expr {$drawn * 1e12}]] \
+        [format %.1f [expr {($drawn / $first - 1.0) * 100.0}]]
+} -result {246.3 206.9 -16.0}
+
+# The model that the VCO simulates carries half the drawn loop's 5 GHz
+# R in each R1, at every corner's rsh_tm2
+set tank_pi [file join $root build thesp tank_1n0_pi.lib]
+set tank_plain [folder]
+lassign [run $thesp pi [file join $root build thesp tank_1n0.par] -o $tank_plain] plain_status plain_output
+foreach {corner rsh} {tt 0.011 slow_hot 0.0145 fast_cold 0.0075} {
+    test wires-6.4.$corner "drawn loop's share in the VCO's R1 at $corner" -body {
+        expr {[series $tank_pi $rsh 0.018] - [series [file join $tank_plain tank_1n0_pi.lib] $rsh 0.018]}
+    } -match within -result [hand_share $rsh [::thesp::wires::length [::thesp::wires::read [file join $root vco wires.txt]]] 20]
+}
 
 file delete -force $scratch
 cleanupTests

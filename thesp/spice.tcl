@@ -112,8 +112,8 @@ proc ::thesp::spice::wiring {wires share freq} {
     set ghz [number [expr {$freq / 1e9}]]
     append text "* L1 and R1 also carry half of the tank wiring.\n"
     if {[dict get $wires state] eq "drawn"} {
-        append text "* R1 takes only the wires' R at $ghz GHz in excess of DC, since\n"
-        append text "* extraction of the drawn wires holds their DC R.\n"
+        append text "* R1 takes the drawn wires' whole R at $ghz GHz, since the top\n"
+        append text "* cell's wiring is extracted for capacitance only.\n"
     } else {
         append text "* R1 takes the wires' whole R at $ghz GHz, since nothing else holds\n"
         append text "* it before layout.\n"

@@ -216,23 +216,18 @@ proc ::thesp::wires::resistance {wires freq {rsh ""}} {
         dc  [::thesp::model::conductor $rsh $thickness $length $width 0.0]]
 }
 
-# What each of the two spirals takes: half the loop L, and half of the
-# R that nothing else holds. Before layout that is the whole R at freq.
-# Once drawn, extraction holds the DC part, so only the skin-effect
-# excess is added, to avoid counting the DC R twice.
+# What each of the two spirals takes: half the loop L and half the
+# loop's whole R at freq, planned or drawn. The drawn top cell's wiring
+# is extracted for capacitance only, so nothing else holds its R.
 proc ::thesp::wires::share {wires freq {rsh ""}} {
     set loop [inductance $wires]
     set parts [resistance $wires $freq $rsh]
-    set added [dict get $parts ac]
-    if {[dict get $wires state] eq "drawn"} {
-        set added [expr {$added - [dict get $parts dc]}]
-    }
     return [dict create \
         loop_l     $loop \
         loop_r     [dict get $parts ac] \
         loop_r_dc  [dict get $parts dc] \
         l          [expr {$loop / 2.0}] \
-        r          [expr {$added / 2.0}]]
+        r          [expr {[dict get $parts ac] / 2.0}]]
 }
 
 # The share's R as an expression of rsh_tm2, so corners still move it
@@ -241,9 +236,5 @@ proc ::thesp::wires::expression {wires freq} {
     set half [expr {[length $wires] / 2.0 * 1e-6}]
     set width [expr {[dict get $wires width] * 1e-6}]
     set omega [expr {2.0 * $::thesp::model::pi * $freq}]
-    set text [::thesp::spice::conductor rsh_tm2 $thickness $half $width $omega]
-    if {[dict get $wires state] eq "drawn"} {
-        append text " - rsh_tm2*[::thesp::spice::exact [expr {$half / $width}]]"
-    }
-    return $text
+    return [::thesp::spice::conductor rsh_tm2 $thickness $half $width $omega]
 }

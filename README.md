@@ -48,7 +48,7 @@ signoff/vco.limits.toml and the starting pending list are copies of the locked s
 
 The spiral cell tank_1n0 and a family of seven spirals at the edges of the drawing grid (doc/spiral.md section 5) are checked by the kit's KLayout DRC and LVS decks through signoff, which holds the leaf cells and the tiler clean. The project runs no DRC deck of its own. Magic cannot extract an inductor, so each cell's extracted netlist is written by `thesp pi`: the inductor2 instance with shunt=0, and the oxide and substrate branches of each port as plain numbers at the substrate resistivity that gives the lowest Q. The family's parameter files and schematics are in tests/cases/, and tests/family.test holds every spiral that `make` draws to a cell of signoff/vco.toml.
 
-The VCO core is drawn, and the top cell with the spirals is not yet. vco/sizes.txt holds the sizes of the core's devices, and both views are made from it: tools/vco_netlist.tcl writes vco/varactor.spice and vco/vco_core.spice (committed, and rewritten by `make` when the sizes change), and layout/vco_core.py draws build/layout/vco_core.gds with the varactor bank (layout/varactor.py, also drawn alone as build/layout/varactor.gds), the HBT pair (layout/pair.py) and the tail mirror and gate bias (layout/bias.py), using the kit's PCells and its npn13G2 cell through layout/kit.py. signoff/vco.toml lists vco_core and varactor with their layouts and RC parasitics, so drc, lvs and pex judge both. The floorplan of the whole VCO, with the core between the two spirals, is in doc/vco.rst section 4. `make` also writes the core's extraction with `signoff extract` into build/extracted/ and, with tools/core_study.tcl, build/vco/vco_study.spice, the VCO on that extraction with the spirals' pi model, which `make study-core` simulates with `signoff sim -D vco_schematic=...`. The top cell vco stands in signoff/vco.toml without a layout, so every row of the specification is still held on the schematic; vco/wires.txt plans the tank wiring of the floorplan, and `make` builds the tank spiral's model with it (`thesp pi -wires`). The osc bench (benches/osc.sp, measured by benches/osc_post.tcl) gives the rows band, core_current, swing, core_current_corners and swing_corners, the startup bench (benches/startup.sp, benches/startup_post.tcl) the row startup, from a supply step, and the tank bench (benches/tank.sp, benches/tank_post.tcl) the row tank_q. signoff holds each on the schematic at tt, slow_hot and fast_cold, except core_current and swing, which carry the eight locked mismatch samples and are judged on those tt samples alone; core_current_corners and swing_corners hold the same figures at every corner. Each row stays in signoff/pending until the top cell exists, and the startup row is also unmet on the schematic (doc/vco.rst section 5.7). The varactor, bias, loop, settle and step benches feed no row and are run by `make study`, which also runs the osc bench at the crossings of the locked corners. doc/vco.rst, the VCO datasheet, gives the circuit, its sizes and the figures of these runs, tests/vco.test holds the osc and loop benches at one point to hand calculations and the extracted core's operating point to the schematic's, and tests/core.test and tests/bank.test hold the layout to the sizes file and the extraction to its mirror ratio, its RF fingers and a hand figure of the bank's gate wiring.
+The VCO is drawn whole. vco/sizes.txt holds the sizes of the core's devices, and both views are made from it: tools/vco_netlist.tcl writes vco/varactor.spice and vco/vco_core.spice (committed, and rewritten by `make` when the sizes change), and layout/vco_core.py draws build/layout/vco_core.gds with the varactor bank (layout/varactor.py, also drawn alone as build/layout/varactor.gds), the HBT pair (layout/pair.py) and the tail mirror and gate bias (layout/bias.py), using the kit's PCells and its npn13G2 cell through layout/kit.py. layout/vco.py draws the top cell build/layout/vco.gds, the core between two tank_1n0 spirals with the output leads and the VDD link, and writes the drawn tank wiring into vco/wires.txt (committed), from which `make` builds the tank spiral's model (`thesp pi -wires`); layout/render.py draws doc/vco_top.png from it. Magic cannot extract an inductor, so the VCO is signed off on a composed netlist, build/vco/vco_extracted.spice: tools/vco_extracted.tcl joins the core's RC extraction (`signoff extract`, build/extracted/), the spirals' pi branches from `thesp pi` and the top-level wiring's capacitance, which tools/vco_wiring.py and tools/vco_wiring.tcl take from the top cell without the core and the spiral metal inside IND. signoff/vco.toml lists vco, vco_core and varactor with their layouts, so drc, lvs and pex judge all three, and the rows simulate the composed netlist. The osc bench (benches/osc.sp, measured by benches/osc_post.tcl) gives the rows band, core_current, swing, core_current_corners and swing_corners, the startup bench (benches/startup.sp, benches/startup_post.tcl) the row startup, from a supply step, and the tank bench (benches/tank.sp, benches/tank_post.tcl) the row tank_q. signoff holds each at tt, slow_hot and fast_cold, except core_current and swing, which carry the eight locked mismatch samples and are judged on those tt samples alone; core_current_corners and swing_corners hold the same figures at every corner. Every row holds on the composed netlist but startup, which stays in signoff/pending (doc/vco.rst section 8.4). The varactor, bias, loop, settle and step benches feed no row and are run by `make study`, which also runs the osc bench at the crossings of the locked corners; `make study-top` runs the composed netlist with the spiral's L lowered and the schematic's rows on the same sizes, and `make study-core` the VCO on the core's own extraction (tools/core_study.tcl). doc/vco.rst, the VCO datasheet, gives the circuit, its sizes and the figures of these runs, tests/vco.test holds the osc and loop benches at one point to hand calculations and the extracted core's operating point to the schematic's, tests/core.test and tests/bank.test hold the layout to the sizes file and the extraction to its mirror ratio, its RF fingers and a hand figure of the bank's gate wiring, and tests/top.test holds the composed netlist to the schematic and the top-level wiring capacitance to a hand figure.
 
 signoff/vco.toml also holds the planted faults that its faults item must catch, each a patch in tests/faults/ that signoff applies to a copy of the project. The table below lists them.
 
