@@ -50,6 +50,7 @@ LAYERS = {
     "TopVia2":   (133, 0),
     "TopMetal2": (134, 0),
     "TEXT":      (63, 0),
+    "IND":       (27, 0),
     "PolyRes":   (128, 0),
 }
 

@@ -75,19 +75,14 @@ def spiral_cell(layout, path):
     return cell
 
 
-def region(cell, number, datatype):
-    layout = cell.layout()
-    return pya.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
-
-
 # IND region, the LA and LB stubs outside it and the substrate tie, in
 # the spiral cell's own coordinates
 def spiral_parts(cell):
     dbu = cell.layout().dbu
-    ind = region(cell, 27, 0).merged()
+    ind = kit.region(cell, "IND").merged()
     if ind.count() != 1:
         raise kit.LayoutError(f"spiral has {ind.count()} IND regions, not 1")
-    stubs = (region(cell, *kit.LAYERS["TopMetal2"]) - ind).merged()
+    stubs = (kit.region(cell, "TopMetal2") - ind).merged()
     parts = {"IND": ind.bbox().to_dtype(dbu)}
 
     near = round(2.0 / dbu)
@@ -104,7 +99,7 @@ def spiral_parts(cell):
         if name not in parts:
             raise kit.LayoutError(f"spiral has no {name} pin text on 27/25")
 
-    tie = region(cell, *kit.LAYERS["Metal1"]).merged()
+    tie = kit.region(cell, "Metal1").merged()
     if tie.count() != 1:
         raise kit.LayoutError(f"spiral has {tie.count()} Metal1 shapes, not its one tie")
     parts["tie"] = tie.bbox().to_dtype(dbu)
@@ -182,7 +177,7 @@ def write_wires(pins, core_pins, path):
 #  Cell
 # ---------------------------------------------------------------------
 
-def draw(layout, sizes, spiral_path=None):
+def draw(layout, sizes):
     top = layout.create_cell("vco")
 
     # core on the axis
@@ -190,7 +185,7 @@ def draw(layout, sizes, spiral_path=None):
     vco_core.place(top, core, pya.DTrans())
 
     # spirals, leads towards the axis
-    tank = spiral_cell(layout, spiral_path or globals().get("spiral") or SPIRAL)
+    tank = spiral_cell(layout, globals().get("spiral") or SPIRAL)
     local = spiral_parts(tank)
     placed = {}
     for side, trans in (("right", RIGHT), ("left", LEFT)):
