@@ -159,8 +159,9 @@ test command-2.9 {no parameter file} -body {
 # ---------------------------------------------------------------------
 
 # A copy of the package with a stand-in tiler and marker script, and
-# stand-ins for magic and Python that log their arguments and fail or
-# write nothing on request
+# stand-ins for magic and Python that log their arguments into
+# STAND_IN_LOG, since thesp removes the folder they work in, and fail
+# or write nothing on request
 set copy [file join $scratch repository]
 file mkdir [file join $copy bin] [file join $copy thesp] [file join $copy layout]
 file copy $thesp [file join $copy bin thesp]
@@ -174,27 +175,37 @@ save [file join $kit ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] "# stand-in\
 set tools [file join $scratch tools]
 save [file join $tools magic] [join {
     {#!/bin/sh}
-    {echo "$@" > "$THESP_OUT/magic.args"}
-    {echo "$THESP_PARAMS" > "$THESP_OUT/magic.params"}
+    {echo "$@" > "$STAND_IN_LOG/magic.args"}
+    {echo "$THESP_PARAMS" > "$STAND_IN_LOG/magic.params"}
+    {echo "$THESP_OUT" > "$STAND_IN_LOG/magic.out"}
     {case "$STAND_IN" in}
     {  magic-fails) echo "stand-in magic failed" >&2; exit 1 ;;}
     {  no-gds) exit 0 ;;}
     {esac}
+    {printf 'mag' > "$THESP_OUT/hand_1n0.mag"}
+    {printf 'markers' > "$THESP_OUT/hand_1n0.markers"}
     {printf 'gds' > "$THESP_OUT/hand_1n0.gds"}
 } \n]\n
 save [file join $tools python] [join {
     {#!/bin/sh}
-    {echo "$@" > "$(dirname "$2")/python.args"}
-    {[ "$STAND_IN" = markers-fail ] && exit 1}
-    {exit 0}
+    {echo "$@" > "$STAND_IN_LOG/python.args"}
+    {case "$STAND_IN" in}
+    {  markers-fail) exit 1 ;;}
+    {  no-markers) exit 0 ;;}
+    {esac}
+    {echo "markers: 5 markers added to hand_1n0 in $2"}
 } \n]\n
 file attributes [file join $tools magic] -permissions 0755
 file attributes [file join $tools python] -permissions 0755
 
+set log [file join $scratch log]
+
 proc layout {mode args} {
-    global env copy kit tools
+    global env copy kit tools log
+    file delete -force $log
+    file mkdir $log
     set changes [dict create PATH $tools:$env(PATH) PDK_ROOT $kit \
-        PYTHON_EXE [file join $tools python] STAND_IN $mode]
+        PYTHON_EXE [file join $tools python] STAND_IN $mode STAND_IN_LOG $log]
     set saved [dict create]
     dict for {name value} $changes {
         if {[info exists env($name)]} {
@@ -214,33 +225,48 @@ proc layout {mode args} {
 }
 
 
+# Magic and the marker script work in a folder of their own inside
+# the output folder, from which the three files are moved
 test command-3.1 {layout runs magic on the tiler, then the marker script} -body {
     set out [folder]
     lassign [layout ok $tank -o $out] status output
-    list $status [slurp [file join $out magic.args]] [file isfile [file join $out hand_1n0.gds]] \
-        [expr {[slurp [file join $out python.args]] eq "$copy/layout/markers.py $out/hand_1n0.gds"}]
-} -result [list 0 "-dnull -noconsole -rcfile $kit/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $copy/thesp/tiler.tcl" 1 1]
+    set stage [slurp [file join $log magic.out]]
+    list $status [slurp [file join $log magic.args]] [string match "$out/hand_1n0.tmp*" $stage] \
+        [expr {[slurp [file join $log python.args]] eq "$copy/layout/markers.py $stage/hand_1n0.gds"}] \
+        [lsort [glob -nocomplain -tails -directory $out *]] [file exists $stage]
+} -result [list 0 "-dnull -noconsole -rcfile $kit/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $copy/thesp/tiler.tcl" \
+    1 1 {hand_1n0.gds hand_1n0.mag hand_1n0.markers} 0]
 
 test command-3.2 {layout passes the parameter file} -body {
     set out [folder]
     layout ok $tank -o $out
-    slurp [file join $out magic.params]
+    slurp [file join $log magic.params]
 } -result $tank
 
 test command-3.3 {layout fails when magic fails} -body {
-    lassign [layout magic-fails $tank -o [folder]] status output
-    list $status [string match "*thesp: magic failed*" $output]
-} -result {1 1}
+    set out [folder]
+    lassign [layout magic-fails $tank -o $out] status output
+    list $status [string match "*thesp: magic failed*" $output] [glob -nocomplain -directory $out *]
+} -result {1 1 {}}
 
 test command-3.4 {layout fails when magic writes no GDS} -body {
-    lassign [layout no-gds $tank -o [folder]] status output
-    list $status [string match "*thesp: magic wrote no '*hand_1n0.gds'*" $output]
-} -result {1 1}
+    set out [folder]
+    lassign [layout no-gds $tank -o $out] status output
+    list $status [string match "*thesp: magic wrote no '$out/hand_1n0.gds'*" $output] [glob -nocomplain -directory $out *]
+} -result {1 1 {}}
 
 test command-3.5 {layout fails when the marker script fails} -body {
-    lassign [layout markers-fail $tank -o [folder]] status output
-    list $status [string match "*thesp: markers.py failed*" $output]
-} -result {1 1}
+    set out [folder]
+    lassign [layout markers-fail $tank -o $out] status output
+    list $status [string match "*thesp: markers.py failed*" $output] [glob -nocomplain -directory $out *]
+} -result {1 1 {}}
+
+test command-3.5.1 {layout fails when the marker script reports no markers} -body {
+    set out [folder]
+    lassign [layout no-markers $tank -o $out] status output
+    list $status [string match "*thesp: markers.py with PYTHON_EXE '*' reported no markers added to '$out/hand_1n0.gds'" $output] \
+        [glob -nocomplain -directory $out *]
+} -result {1 1 {}}
 
 test command-3.6 {layout refuses bad input before magic runs} -body {
     set out [folder]
@@ -385,10 +411,10 @@ set complaints {
     q-without-area    "thesp: -q applies to -objective area only"
     area-without-q    "thesp: -objective area needs -q*"
     unknown-objective "thesp: unknown objective 'speed' (q or area)"
-    bare-footprint    "thesp: -footprint 250 is read as metres; give it with a unit (250u)"
+    bare-footprint    "thesp: -footprint 250 reads as 250 m, above 10 mm, the largest footprint that size takes; give it with a unit (250u)"
     bad-name          "thesp: -name '9tank' must be a letter followed by letters, digits or _"
     unreachable-q     "thesp: no spiral of 1 nH within a 250 um footprint reaches Q 40 at 5 GHz"
-    bare-frequency    "thesp: -f 5 is read as hertz, below any spiral's use; give it with a unit (5G)"
+    bare-frequency    "thesp: -f 5 reads as 5 Hz, below 10 MHz, the least frequency that size takes; give it with a unit (5G)"
     low-resonance     "thesp: every spiral of 20 nH that fits a 250 um footprint resonates below 2 x 10 GHz"
 }
 foreach {case flags} $refusals {

@@ -134,6 +134,18 @@ test params-3.6 {frequency of zero} -body {
     ::thesp::params::read [sheet {freq 0}]
 } -returnCodes error -match glob -result "thesp: *: freq must be positive*"
 
+test params-3.7 {frequency 2400M is milli, 2.4 Hz} -body {
+    ::thesp::params::read [sheet {freq 2400M}]
+} -returnCodes error -match glob -result "thesp: *: freq 2400M reads as 2.4 Hz, below 10 MHz; M is milli in SPICE notation, so write 2400meg for MHz"
+
+test params-3.8 {frequency just under 10 MHz} -body {
+    ::thesp::params::read [sheet {freq 9.99meg}]
+} -returnCodes error -match glob -result "thesp: *: freq 9.99meg reads as 9.99e+06 Hz, below 10 MHz"
+
+test params-3.9 {frequency of 10 MHz is read} -body {
+    dict get [::thesp::params::read [sheet {freq 10meg}]] freq
+} -result 10000000.0
+
 # ---------------------------------------------------------------------
 #  Limits and grid
 # ---------------------------------------------------------------------

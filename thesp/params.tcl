@@ -104,6 +104,14 @@ proc ::thesp::params::read {path} {
         if {$freq <= 0} {
             error "thesp: $path: freq must be positive, got $freq"
         }
+        if {$freq < 1e7} {
+            set written [dict get $found freq]
+            set reason "thesp: $path: freq $written reads as [format %g $freq] Hz, below 10 MHz"
+            if {[::thesp::units::suffix $written] eq "m"} {
+                append reason "; M is milli in SPICE notation, so write [string range $written 0 end-1]meg for MHz"
+            }
+            error $reason
+        }
     }
     return $result
 }

@@ -46,17 +46,26 @@ proc ::thesp::spice::instance_values {params shunt} {
     return [join $words " "]
 }
 
-# Written through a temporary file, so a failure leaves none
+# Written through a temporary file, so a failure leaves none. A folder
+# at the path is refused first, since the rename would move the file
+# into it. The temporary file is opened as new and removed only then.
 proc ::thesp::spice::write_file {path text} {
+    if {[file isdirectory $path]} {
+        error "thesp: cannot write '$path': it is a folder"
+    }
     set temporary "$path.tmp[pid]"
+    set opened 0
     if {[catch {
-        set channel [open $temporary w]
+        set channel [open $temporary {WRONLY CREAT EXCL}]
+        set opened 1
         puts -nonewline $channel $text
         close $channel
         file rename -force $temporary $path
     } message]} {
         catch {close $channel}
-        file delete -force $temporary
+        if {$opened} {
+            file delete $temporary
+        }
         error "thesp: cannot write '$path': $message"
     }
 }

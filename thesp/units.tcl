@@ -3,7 +3,7 @@
 # =====================================================================
 
 namespace eval ::thesp::units {
-    namespace export number
+    namespace export number suffix
 
     # SPICE scale suffixes as powers of ten, matched without case
     variable exponent {
@@ -17,6 +17,9 @@ namespace eval ::thesp::units {
         g   9
         t   12
     }
+
+    # mantissa, decimal exponent and suffix
+    variable pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+))(?:e([+-]?[0-9]+))?(.*)$}
 }
 
 # A SPICE number as a double. Unlike SPICE itself, trailing letters
@@ -25,12 +28,12 @@ namespace eval ::thesp::units {
 # 30u reads as exactly the double nearest 3e-5.
 proc ::thesp::units::number {text} {
     variable exponent
+    variable pattern
     set text [string trim $text]
     if {$text eq ""} {
         error "thesp: empty value where a number was expected"
     }
-    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+))(?:e([+-]?[0-9]+))?(.*)$} \
-            $text -> mantissa power suffix]} {
+    if {![regexp -nocase $pattern $text -> mantissa power suffix]} {
         error "thesp: '$text' is not a number"
     }
     if {$power eq ""} {
@@ -45,4 +48,14 @@ proc ::thesp::units::number {text} {
         incr power [dict get $exponent $key]
     }
     return [expr {double("${mantissa}e$power")}]
+}
+
+# Scale suffix of a SPICE number as written, in lower case, or "" for a
+# bare number. Callers use it to say how a value was read, since M and
+# m are both milli.
+proc ::thesp::units::suffix {text} {
+    variable pattern
+    number $text
+    regexp -nocase $pattern [string trim $text] -> mantissa power written
+    return [string tolower $written]
 }
