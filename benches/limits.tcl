@@ -1,5 +1,5 @@
 # =====================================================================
-#  limits.tcl : tables of the locked limits file, for the tests
+#  limits.tcl : rows and corners of the locked limits file
 # =====================================================================
 
 namespace eval ::limits {}
@@ -41,4 +41,43 @@ proc ::limits::table {path kind name} {
         }
     }
     error "$path: no $kind named $name"
+}
+
+# Bounds of one bench's figures as a dict of figure to {min value} or
+# {max value}, from every [[spec]] row whose figure is BENCH.NAME. Where
+# two rows hold one figure the stricter bound is kept. A row with both
+# bounds gives both. Stretch rows gate nothing and are left out.
+proc ::limits::bounds {path bench} {
+    set result [dict create]
+    foreach fields [tables $path spec] {
+        if {![dict exists $fields figure]} {
+            error "$path: a spec row has no figure"
+        }
+        if {![regexp "^[string map {. \\.} $bench]\\.(\\w+)\$" [dict get $fields figure] -> name]} {
+            continue
+        }
+        if {[dict exists $fields stretch] && [dict get $fields stretch] eq "true"} {
+            continue
+        }
+        set found 0
+        foreach side {min max} {
+            if {![dict exists $fields $side]} {
+                continue
+            }
+            set value [dict get $fields $side]
+            if {![string is double -strict $value]} {
+                error "$path: $side of [dict get $fields figure] is not a number: '$value'"
+            }
+            set found 1
+            if {[dict exists $result $name $side]} {
+                set held [dict get $result $name $side]
+                set value [expr {$side eq "min" ? max($held, $value) : min($held, $value)}]
+            }
+            dict set result $name $side $value
+        }
+        if {!$found} {
+            error "$path: [dict get $fields figure] has neither min nor max"
+        }
+    }
+    return $result
 }

@@ -1,4 +1,4 @@
-Osc bench: LC VCO start-up, swing and tuning range
+Osc bench: LC VCO swing, current and tuning range
 * =====================================================================
 *  osc.sp : VCO transients at three tuning points
 * =====================================================================
@@ -15,7 +15,7 @@ IBIAS vdd   ibias dc 50u
 VTUNE vtune 0     dc 0
 
 * ---------------------------------------------------------------------
-*  Start-up seed
+*  Seed
 * ---------------------------------------------------------------------
 
 * The supply is on from t = 0 and each transient starts from the DC
@@ -25,12 +25,17 @@ VTUNE vtune 0     dc 0
 * datasheet, section 5.6), far beyond any transient CI can afford, and
 * the band would be read on an unsettled gate bias.
 *
-* The seed is a charge of 30 aC moved from OUTN to OUTP in the first
-* picosecond, about 60 uV across the tank's differential capacitance.
-* It is zero at the operating point. An .ic on OUTP and OUTN cannot do
-* this, because holding both nodes during the operating point takes the
-* tail current off the spirals and releases it as a large step at t = 0.
-ISEED outn  outp  pwl(0 0 0.5p 60u 1p 0)
+* No row reads a start-up time from this bench (the startup bench has
+* its own thermal seed), so the seed puts the tank near its amplitude
+* at once: 60 fC moved from OUTN to OUTP over 10 ps, about 100 mV
+* across the differential capacitance at VTUNE 0 and 160 mV at 1.2 V.
+* That is under every settled amplitude, so a live point still grows
+* and a loop gain under one shows as a decay (osc_post.tcl). An .ic on
+* OUTP and OUTN cannot do this, because holding both nodes during the
+* operating point takes the tail current off the spirals and releases
+* it as a large step at t = 0.
+.param seed_charge = 60f
+ISEED outn  outp  pwl(0 0 5p {seed_charge / 5p} 10p 0)
 
 * ---------------------------------------------------------------------
 *  Transients
@@ -42,28 +47,32 @@ ISEED outn  outp  pwl(0 0 0.5p 60u 1p 0)
 * of XQ1 and XQ2 (V) to osc.dat. appendwrite is set only after the
 * first wrdata, so a rerun in the same folder starts osc.dat afresh.
 *
-* 22 ns at a 4 ps step holds start-up (slowest at slow_hot and VTUNE
-* 0, 7.3 ns on the extracted VCO and 8.6 ns on the schematic), the
-* overshoot and the last 50 cycles at 4.1 GHz after both. On the
-* extracted VCO, 20 ns at 4 ps read fmin 3.3 to 9.7 MHz and fmax 4.5 to
-* 15.1 MHz lower than 24 ns at 2 ps, most at fast_cold, and swing,
-* current and start-up within 0.6 %, in about half the time (VCO
-* datasheet, section 8.5). A low fmax is on the safe side of the band's
-* upper edge, and 9.7 MHz is small against the 380 MHz of margin at the
-* lower edge. At 1.2 V fmax does not settle even at 0.125 ps.
+* The ends of the tuning range run first, VTUNE 0 and then 1.2 V,
+* because a fault most likely fails there. After each point the post
+* script judges the rows so far against the locked limits and answers
+* in osc_stop.raw. The run stops once a figure is past its limit, and
+* a mismatch sample stops after the two ends, where the corners put
+* the least swing and the largest current. The parameter listing tells
+* a sample's models from a corner's.
+*
+* 15 ns at a 4 ps step holds the growth from the seed and the last
+* 50 cycles at 4.1 GHz after it (VCO datasheet, section 8.5). The stop
+* time lies off the 4 ps grid, because a run that ended exactly on it
+* aborted on its last step at tt.
 
 .options klu
 
 .control
 set num_threads=1
 set wr_singlescale
-set points = ( 0 0.4 1.2 )
+set points = ( 0 1.2 0.4 )
 echo $points > osc_points.txt
+listing param > osc_listing.txt
 
 save outp outn vtune xdut.xcore.tail xdut.xcore.xvp.g xdut.xcore.xvn.g vdd#branch
 foreach vtune_volts $points
   alter vtune dc = $vtune_volts
-  tran 4p 22n 0 4p
+  tran 4p 15.001n 0 4p
   let vd = v(outp) - v(outn)
   let supply = -i(vdd)
   let oxide_p = v(xdut.xcore.xvp.g) - v(vtune)
@@ -73,6 +82,14 @@ foreach vtune_volts $points
   let vtune_column = vd * 0 + $vtune_volts
   wrdata osc.dat vtune_column vd supply oxide_p oxide_n vce_p vce_n
   set appendwrite
+  destroy all
+
+  shell rm -f osc_stop.raw
+  shell tclsh $ROOT/benches/osc_post.tcl next
+  load osc_stop.raw
+  if stop > 0
+    break
+  end
   destroy all
 end
 .endc

@@ -10,6 +10,7 @@ namespace eval ::osc {
 
     # validity of a point
     variable dead_swing        0.050
+    variable seed_window       0.5e-9
     variable settle_limit      0.02
     variable lowest            3e9
     variable highest           8e9
@@ -37,6 +38,21 @@ namespace eval ::osc {
     }
 
     variable columns {time VTUNE vd supply oxide_p oxide_n vce_p vce_n}
+
+    # Early stop. A figure can be judged before every point has run only
+    # on the side towards which more points can move it: the least swing
+    # and the cover can only fall, the largest current can only rise.
+    variable limits_file [file join [file dirname [file dirname [file normalize [info script]]]] \
+        signoff vco.limits.toml]
+    variable decided {
+        cover_mhz   {min %.1f}
+        swing_mvpp  {min %.1f}
+        core_ma     {max %.4f}
+    }
+
+    # The kit's mismatch sections define these parameters, which a
+    # corner run's models do not
+    variable mismatch_pattern {^sg13g2_\w+_mm$}
 }
 
 # ---------------------------------------------------------------------
@@ -44,6 +60,7 @@ namespace eval ::osc {
 # ---------------------------------------------------------------------
 
 source [file join [file dirname [info script]] post.tcl]
+source [file join [file dirname [info script]] limits.tcl]
 
 namespace eval ::osc {
     namespace import ::post::number ::post::slurp ::post::rows ::post::vertex
@@ -251,6 +268,7 @@ proc ::osc::measure {data {label point}} {
     variable highest
     variable startup_level
     variable peak_start
+    variable seed_window
 
     lassign $data times vd supply oxide_p oxide_n vce_p vce_n
     set stop [lindex $times end]
@@ -336,6 +354,24 @@ proc ::osc::measure {data {label point}} {
             [expr {$deviation * 100}] $settle_cycles]
     }
 
+    # The osc bench seeds the tank below its settled amplitude, so a
+    # live point grows from its seed. One that ends lower than its
+    # largest peak in the seed window is a loop gain under one, however
+    # slowly it decays. The window skips the crossings of numerical
+    # residue before the seed.
+    set first 0.0
+    foreach point $envelope {
+        lassign $point time peak
+        if {$time > $seed_window} {
+            break
+        }
+        set first [expr {max($first, $peak)}]
+    }
+    if {$final < (1.0 - $settle_limit) * $first} {
+        dict lappend result faults [format "decaying, final peak %.1f mV under the seed's %.1f mV" \
+            [expr {$final * 1e3}] [expr {$first * 1e3}]]
+    }
+
     # A frequency window that reaches into start-up is read off a growing
     # oscillation
     set window_start [lindex $rising end-$frequency_cycles 0]
@@ -405,9 +441,11 @@ proc ::osc::figures {points} {
 #  Report
 # ---------------------------------------------------------------------
 
-# List of {vtune result} for the points of a run folder, read from
-# STEM_points.txt and STEM.dat (the startup bench writes the same files
-# under its own name)
+# List of {vtune result} for the points of a run folder that have
+# rows, read from STEM_points.txt and STEM.dat (the startup bench writes
+# the same files under its own name). A bench that stops early leaves
+# the points after the last one it ran without rows, so the points with
+# rows must be the first ones of the run.
 proc ::osc::analyse {folder {stem osc}} {
     set points [read_points [file join $folder ${stem}_points.txt]]
     set path [file join $folder $stem.dat]
@@ -418,14 +456,168 @@ proc ::osc::analyse {folder {stem osc}} {
             error "$path: VTUNE $vtune is not a point of the run"
         }
     }
+    set count [dict size $runs]
+    if {[dict keys $runs] ne [lrange $points 0 $count-1]} {
+        error "$path: the rows hold VTUNE [join [dict keys $runs] {, }], not the first points of the run ([join $points {, }])"
+    }
     set result {}
-    foreach vtune $points {
-        if {![dict exists $runs $vtune]} {
-            error "$path: no rows for VTUNE $vtune"
-        }
+    foreach vtune [lrange $points 0 $count-1] {
         lappend result [list $vtune [measure [dict get $runs $vtune] "VTUNE $vtune V"]]
     }
     return $result
+}
+
+# ---------------------------------------------------------------------
+#  Early stop and sample runs
+# ---------------------------------------------------------------------
+
+# 1 when the run's models are the kit's mismatch sections, from the
+# parameter listing that the deck writes
+proc ::osc::sample_run {path} {
+    variable mismatch_pattern
+    set names {}
+    foreach {where line} [rows $path] {
+        if {[regexp {^\s*--->\s*(\S+)\s*=} $line -> name]} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] == 0} {
+        error "$path: no parameter in the listing"
+    }
+    expr {[llength [lsearch -all -regexp $names $mismatch_pattern]] > 0}
+}
+
+# The frequency must rise with VTUNE, because the band is read from
+# the ends of the tuning range and a run may stop before its middle
+# point. A point whose frequency is not above that of every lower
+# VTUNE is marked invalid.
+proc ::osc::tuning {points} {
+    set result {}
+    foreach point $points {
+        lassign $point vtune measured
+        if {![dict exists $measured frequency]} {
+            lappend result $point
+            continue
+        }
+        foreach other $points {
+            lassign $other below result_below
+            if {$below < $vtune && [dict exists $result_below frequency]
+                    && [dict get $measured frequency] <= [dict get $result_below frequency]} {
+                dict lappend measured faults [format "frequency %.4f GHz not above %.4f GHz at VTUNE %.3f V" \
+                    [expr {[dict get $measured frequency] * 1e-9}] \
+                    [expr {[dict get $result_below frequency] * 1e-9}] $below]
+            }
+        }
+        lappend result [list $vtune $measured]
+    }
+    return $result
+}
+
+# Figures that the points measured so far already put past a bound, as
+# a list of messages. The cover takes fmin from the lowest VTUNE of the
+# run and fmax from the highest, once each has run. An invalid point
+# is past every bound.
+proc ::osc::past {points planned bounds} {
+    variable decided
+    variable band_low
+    variable band_high
+
+    set result {}
+    foreach point $points {
+        lassign $point vtune measured
+        if {[llength [dict get $measured faults]]} {
+            lappend result [format "VTUNE %.3f V is invalid" $vtune]
+        }
+    }
+    if {[llength $result]} {
+        return $result
+    }
+
+    set values [dict create \
+        swing_mvpp [expr {[tcl::mathfunc::min {*}[column $points swing 1e3]]}] \
+        core_ma [expr {[tcl::mathfunc::max {*}[column $points current 1e3]]}]]
+    set ends [dict create]
+    foreach point $points {
+        lassign $point vtune measured
+        if {$vtune == [tcl::mathfunc::min {*}$planned]} {
+            dict lappend ends cover [expr {$band_low - [dict get $measured frequency] * 1e-6}]
+        }
+        if {$vtune == [tcl::mathfunc::max {*}$planned]} {
+            dict lappend ends cover [expr {[dict get $measured frequency] * 1e-6 - $band_high}]
+        }
+    }
+    if {[dict exists $ends cover]} {
+        dict set values cover_mhz [tcl::mathfunc::min {*}[dict get $ends cover]]
+    }
+
+    dict for {name rule} $decided {
+        lassign $rule side form
+        if {![dict exists $values $name] || ![dict exists $bounds $name $side]} {
+            continue
+        }
+        set value [dict get $values $name]
+        set bound [dict get $bounds $name $side]
+        if {($side eq "min" && $value < $bound) || ($side eq "max" && $value > $bound)} {
+            lappend result [format "%s $form %s its limit %g" $name $value \
+                [expr {$side eq "min" ? "under" : "over"}] $bound]
+        }
+    }
+    return $result
+}
+
+# The points a run needs: every point, or for a mismatch sample the
+# lowest and highest VTUNE, where the corners put the least swing and
+# the largest current
+proc ::osc::needed {planned sample} {
+    if {!$sample} {
+        return $planned
+    }
+    set ends [list [tcl::mathfunc::min {*}$planned] [tcl::mathfunc::max {*}$planned]]
+    set result {}
+    foreach vtune $planned {
+        if {$vtune in $ends} {
+            lappend result $vtune
+        }
+    }
+    return $result
+}
+
+# State of a run folder as a dict: points (measured, in deck order),
+# planned, sample, past (messages) and stop, which is limit when a
+# bound is past, sample when a sample run has all it needs, and empty
+# while the run must go on or when every point has run
+proc ::osc::state {folder} {
+    variable limits_file
+
+    set planned [read_points [file join $folder osc_points.txt]]
+    set points [tuning [analyse $folder]]
+    set sample [sample_run [file join $folder osc_listing.txt]]
+    set past [past $points $planned [::limits::bounds $limits_file osc]]
+    set measured [lmap point $points {lindex $point 0}]
+    set stop ""
+    if {[llength $measured] < [llength $planned]} {
+        if {[llength $past]} {
+            set stop limit
+        } elseif {$sample} {
+            set stop sample
+            foreach vtune [needed $planned $sample] {
+                if {$vtune ni $measured} {
+                    set stop ""
+                }
+            }
+        }
+    }
+    dict create points $points planned $planned sample $sample past $past stop $stop
+}
+
+# Reason for the deck to stop after its last point, or empty to go on
+proc ::osc::next {folder} {
+    set state [state $folder]
+    switch -- [dict get $state stop] {
+        limit   {return "stop: [join [dict get $state past] {; }]"}
+        sample  {return "stop: a mismatch sample needs only the ends of the tuning range"}
+        default {return ""}
+    }
 }
 
 proc ::osc::optional {result name format scale} {
@@ -437,9 +629,9 @@ proc ::osc::optional {result name format scale} {
 
 # Report lines of measured points: the title and header, one table
 # line per point from the command line (called with vtune, result and
-# status), why any point is invalid, and the figures that the command
-# figures gives for the points
-proc ::osc::tabulate {title header points line figures} {
+# status), why any point is invalid, the notes, and the figures that
+# the command figures gives for the points
+proc ::osc::tabulate {title header points line figures {notes {}}} {
     set lines [list $title $header]
     set faults {}
     foreach point $points {
@@ -456,6 +648,7 @@ proc ::osc::tabulate {title header points line figures} {
     if {[llength $faults]} {
         lappend lines {*}$faults "every figure carries its failing value"
     }
+    lappend lines {*}$notes
 
     foreach {name value} [{*}$figures $points] {
         lappend lines "$name = $value"
@@ -474,16 +667,44 @@ proc ::osc::line {vtune result status} {
 }
 
 # Table and figures of one run folder; nothing is printed until every
-# point is measured, so a failure never leaves a figure behind
+# point is measured, so a failure never leaves a figure behind. A run
+# that stopped early for a bound prints the failing values, and a
+# point missing without a stop is an error.
+proc ::osc::failed {points} {
+    variable failing
+    return $failing
+}
+
 proc ::osc::report {folder} {
+    set state [state $folder]
+    set points [dict get $state points]
+    set planned [dict get $state planned]
+    set missing [lrange $planned [llength $points] end]
+    set notes {}
+    switch -- [dict get $state stop] {
+        limit {
+            lappend notes [format "stopped after VTUNE %.3f V: %s" [lindex $points end 0] [join [dict get $state past] {; }]]
+            set figures ::osc::failed
+        }
+        sample {
+            lappend notes "mismatch sample: VTUNE [join [lmap vtune $missing {format %.3f $vtune}] {, }] V not run, the ends set the least swing and the largest current"
+            set figures ::osc::figures
+        }
+        default {
+            if {[llength $missing]} {
+                error "$folder: no rows for VTUNE [lindex $missing 0], and no bound stops the run there"
+            }
+            set figures ::osc::figures
+        }
+    }
     tabulate "osc over VTUNE" \
         [format "  %7s %8s %10s %8s %10s %8s %8s %8s  %s" \
             VTUNE/V f/GHz swing/mVpp settle/% startup/ns core/mA vox/V vce/V status] \
-        [analyse $folder] ::osc::line ::osc::figures
+        $points ::osc::line $figures $notes
 }
 
 # ---------------------------------------------------------------------
 #  Main
 # ---------------------------------------------------------------------
 
-::post::main [info script] osc_post ::osc::report
+::post::main [info script] osc_post ::osc::report ::osc::next osc

@@ -65,18 +65,48 @@ proc ::post::vertex {x1 y1 x2 y2 x3 y3} {
 # printed. Any error goes to stderr under the script's name and exits 1,
 # so a failure never leaves a figure behind. A test that sources the
 # script gets its procedures only.
-proc ::post::main {script name command} {
+#
+# With the word next, the deck runs the script in its run folder after
+# each point, and the next command gives the reason to stop or an
+# empty string. The answer goes to STEM_stop.raw, a one-point rawfile,
+# because ngspice's control language reads no other file.
+proc ::post::main {script name command {next ""} {stem ""}} {
     if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize $script]} {
         return
     }
     if {[catch {
-        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
-            error "SIGNOFF_DIR is not set"
+        if {$::argv eq "next" && $next ne ""} {
+            set reason [{*}$next [pwd]]
+            stop_file [file join [pwd] ${stem}_stop.raw] $reason
+            expr {$reason eq "" ? "$stem: go on" : "$stem: $reason"}
+        } elseif {[llength $::argv]} {
+            error "unknown arguments '$::argv'"
+        } else {
+            if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+                error "SIGNOFF_DIR is not set"
+            }
+            {*}$command $::env(SIGNOFF_DIR)
         }
-        {*}$command $::env(SIGNOFF_DIR)
     } result]} {
         puts stderr "$name: $result"
         exit 1
     }
     puts $result
+}
+
+# Rawfile of one vector, stop, 1 when reason is not empty
+proc ::post::stop_file {path reason} {
+    set channel [open $path.part w]
+    puts $channel "Title: early stop"
+    puts $channel "Date: [clock format [clock seconds] -gmt 1]"
+    puts $channel "Plotname: stop"
+    puts $channel "Flags: real"
+    puts $channel "No. Variables: 1"
+    puts $channel "No. Points: 1"
+    puts $channel "Variables:"
+    puts $channel "\t0\tstop\tvoltage"
+    puts $channel "Values:"
+    puts $channel " 0\t[expr {$reason eq "" ? 0 : 1}]"
+    close $channel
+    file rename -force $path.part $path
 }

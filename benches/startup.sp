@@ -23,11 +23,14 @@ VTUNE vtune 0     dc 0
 *  Start-up seed
 * ---------------------------------------------------------------------
 
-* The osc bench's 30 aC, about 60 uV across the tank. After a step it
-* is given 2 ns late, once the tail current has risen, because the step
-* is common mode and alone would not start a symmetric circuit, and
-* those 2 ns count against the row.
-ISEED outn  outp  pwl(0 0 {seed_at} 0 {seed_at + 0.5p} 60u {seed_at + 1p} 0)
+* The step run takes a thermal seed, 30 aC, about 60 uV across the
+* tank. After the step it is given 2 ns late, once the tail current has
+* risen, because the step is common mode and alone would not start a
+* symmetric circuit, and those 2 ns count against the row. The settled
+* run takes the osc bench's 60 fC seed at t = 0, which puts the tank
+* near its amplitude at once.
+.param seed_charge = 30a
+ISEED outn  outp  pwl(0 0 {seed_at + 1p} 0 {seed_at + 6p} {seed_charge / 5p} {seed_at + 11p} 0)
 
 * ---------------------------------------------------------------------
 *  Transients
@@ -48,19 +51,22 @@ ISEED outn  outp  pwl(0 0 {seed_at} 0 {seed_at + 0.5p} 60u {seed_at + 1p} 0)
 * start-up is counted to 90 % of the settled run's amplitude and not of
 * the step run's own. The 63 ns step run reads a start-up up to the
 * row's 50 ns with the last 50 cycles at 4.1 GHz after it, and the
-* 22 ns settled run is the osc bench's run.
+* 15 ns settled run is the osc bench's run.
 *
-* Both runs take the osc bench's 4 ps step.
+* VTUNE 0.4 V runs first, because the gate kick costs most there. After
+* each point the post script judges the points so far against the
+* locked limits and answers in startup_stop.raw, and the run stops once
+* the start-up is past its limit.
 *
-* alterparam needs a reset, and a reset drops an alter, so VTUNE is set
-* after each reset.
+* Both runs take the osc bench's 4 ps step. alterparam needs a reset,
+* and a reset drops an alter, so VTUNE is set after each reset.
 
 .options klu
 
 .control
 set num_threads=1
 set wr_singlescale
-set points = ( 0 0.4 1.2 )
+set points = ( 0.4 0 1.2 )
 echo $points > settled_points.txt
 echo $points > startup_points.txt
 
@@ -69,18 +75,20 @@ foreach vtune_volts $points
   foreach stepped_run 0 1
     if $stepped_run = 0
       alterparam stepped = 0
-      alterparam seed_at = 0.5p
-      set stop = 22n
+      alterparam seed_at = 0
+      alterparam seed_charge = 60f
+      set stop_time = 15.001n
       set data = settled.dat
     else
       alterparam stepped = 1
       alterparam seed_at = 2n
-      set stop = 63n
+      alterparam seed_charge = 30a
+      set stop_time = 63n
       set data = startup.dat
     end
     reset
     alter vtune dc = $vtune_volts
-    tran 4p $stop 0 4p
+    tran 4p $stop_time 0 4p
     let vd = v(outp) - v(outn)
     let supply = -i(vdd)
     let oxide_p = v(xdut.xcore.xvp.g) - v(vtune)
@@ -92,6 +100,14 @@ foreach vtune_volts $points
     destroy all
   end
   set appendwrite
+
+  shell rm -f startup_stop.raw
+  shell tclsh $ROOT/benches/startup_post.tcl next
+  load startup_stop.raw
+  if stop > 0
+    break
+  end
+  destroy all
 end
 .endc
 

@@ -104,6 +104,54 @@ proc ::startup::figures {points} {
 }
 
 # ---------------------------------------------------------------------
+#  Early stop
+# ---------------------------------------------------------------------
+
+# Figures that the points measured so far already put past a bound, as
+# a list of messages. The latest start-up can only grow as points are
+# added, so only its upper bound is judged before the run ends.
+proc ::startup::past {points bounds} {
+    set result {}
+    foreach point $points {
+        lassign $point vtune measured
+        if {[llength [dict get $measured faults]]} {
+            lappend result [format "VTUNE %.3f V is invalid" $vtune]
+        }
+    }
+    if {[llength $result] || ![dict exists $bounds startup_ns max]} {
+        return $result
+    }
+    set latest [tcl::mathfunc::max {*}[::osc::column $points startup 1e9]]
+    set bound [dict get $bounds startup_ns max]
+    if {$latest > $bound} {
+        lappend result [format "startup_ns %.3f over its limit %g" $latest $bound]
+    }
+    return $result
+}
+
+# State of a run folder as a dict: points, planned, past and stop,
+# which is limit when a bound is past before every point has run
+proc ::startup::state {folder} {
+    set planned [::osc::read_points [file join $folder startup_points.txt]]
+    set points [analyse $folder]
+    set past [past $points [::limits::bounds $::osc::limits_file startup]]
+    set stop ""
+    if {[llength $points] < [llength $planned] && [llength $past]} {
+        set stop limit
+    }
+    dict create points $points planned $planned past $past stop $stop
+}
+
+# Reason for the deck to stop after its last point, or empty to go on
+proc ::startup::next {folder} {
+    set state [state $folder]
+    if {[dict get $state stop] eq "limit"} {
+        return "stop: [join [dict get $state past] {; }]"
+    }
+    return ""
+}
+
+# ---------------------------------------------------------------------
 #  Report
 # ---------------------------------------------------------------------
 
@@ -116,17 +164,35 @@ proc ::startup::line {vtune result status} {
         [dict get $result oxide] $status
 }
 
+proc ::startup::failed {points} {
+    variable failing
+    return $failing
+}
+
 # Table and figures of one run folder; nothing is printed until every
-# point is measured, so a failure never leaves a figure behind
+# point is measured, so a failure never leaves a figure behind. A run
+# that stopped early for a bound prints the failing values, and a
+# point missing without a stop is an error.
 proc ::startup::report {folder} {
+    set state [state $folder]
+    set points [dict get $state points]
+    set missing [lrange [dict get $state planned] [llength $points] end]
+    set figures ::startup::figures
+    set notes {}
+    if {[dict get $state stop] eq "limit"} {
+        lappend notes [format "stopped after VTUNE %.3f V: %s" [lindex $points end 0] [join [dict get $state past] {; }]]
+        set figures ::startup::failed
+    } elseif {[llength $missing]} {
+        error "$folder: no rows for VTUNE [lindex $missing 0], and no bound stops the run there"
+    }
     ::osc::tabulate "startup over VTUNE, from a supply step at t = 0" \
         [format "  %7s %12s %11s %8s %10s %8s  %s" \
             VTUNE/V settled/mVpp step/mVpp ratio/% startup/ns vox/V status] \
-        [analyse $folder] ::startup::line ::startup::figures
+        $points ::startup::line $figures $notes
 }
 
 # ---------------------------------------------------------------------
 #  Main
 # ---------------------------------------------------------------------
 
-::post::main [info script] startup_post ::startup::report
+::post::main [info script] startup_post ::startup::report ::startup::next startup

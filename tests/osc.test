@@ -20,24 +20,36 @@ source [file join $root tests waveform.tcl]
 #  Script runs
 # ---------------------------------------------------------------------
 
-# Run folder with the deck's two files; points maps VTUNE to the
-# options of rows, in the deck's order
-proc folder {name points} {
+# Parameter listings of a corner run and of a mismatch sample, as the
+# deck writes them
+set listings [dict create \
+    corner [slurp [file join $root tests cases osc_listing_corner.txt]] \
+    sample [slurp [file join $root tests cases osc_listing_sample.txt]]]
+
+# Run folder with the deck's three files; points maps VTUNE to the
+# options of rows, in the deck's order, and planned lists the deck's
+# points where they are more than the points with rows
+proc folder {name points {planned ""} {listing corner}} {
     set path [file join $::scratch $name]
     set text ""
     foreach {vtune options} $points {
         append text [rows $vtune {*}$options]
     }
-    save [file join $path osc_points.txt] "[dict keys $points]\n"
+    if {$planned eq ""} {
+        set planned [dict keys $points]
+    }
+    save [file join $path osc_points.txt] "$planned\n"
     save [file join $path osc.dat] $text
+    save [file join $path osc_listing.txt] [dict get $::listings $listing]
     return $path
 }
 
 # Run folder with the given text in osc_points.txt and osc.dat, or
-# without osc.dat for none
+# without osc.dat for none, and a corner run's listing
 proc bare {name points data} {
     set path [file join $::scratch $name]
     save [file join $path osc_points.txt] $points
+    save [file join $path osc_listing.txt] [dict get $::listings corner]
     if {$data ne "none"} {
         save [file join $path osc.dat] $data
     }
@@ -217,6 +229,211 @@ test osc-3.5 {a dead point among good ones fails every figure} -body {
 } -result [list $failing 1 0]
 
 # ---------------------------------------------------------------------
+#  Decay and tuning
+# ---------------------------------------------------------------------
+
+# A loop gain under one, seeded at 0.3 V: the envelope falls 4.9 % over
+# 20 ns and 1.0 % over the last 20 cycles, inside the settling bound
+test osc-5.1 {a slowly decaying oscillation prints failing values} -body {
+    set run [post [folder decaying {0.4 {shape decay amplitude 0.3 tau 400e-9}}]]
+    list [passed $run] [regexp {VTUNE 0\.400 V is invalid: decaying, final peak 28.\.. mV under the seed's 300\.0 mV} \
+        [lindex $run 1]] [regexp {not settled} [lindex $run 1]]
+} -result [list $failing 1 0]
+
+# The first 79 cycles sit at ratio times the final amplitude, so the
+# change lies outside the settling window and only the decay rule sees it
+test osc-5.2 {final amplitude 2.1 % under the seed window's peak is a decay} -body {
+    set run [post [folder decay_2p1 {0.4 {shape step ratio 1.0215 change 15.8e-9}}]]
+    list [passed $run] [regexp {decaying} [lindex $run 1]]
+} -result [list $failing 1]
+
+test osc-5.3 {final amplitude 1.9 % under the seed window's peak is live} -body {
+    dict get [passed [post [folder decay_1p9 {0.4 {shape step ratio 1.0194 change 15.8e-9}}]]] swing_mvpp
+} -result 400.0
+
+test osc-5.4 {frequency that falls from VTUNE 0 to 1.2 V fails every figure} -body {
+    set run [post [folder falling {0 {frequency 5.0e9} 1.2 {frequency 4.9e9}}]]
+    list [passed $run] [regexp {VTUNE 1\.200 V is invalid: frequency 4\.9000 GHz not above 5\.0000 GHz at VTUNE 0\.000 V} \
+        [lindex $run 1]]
+} -result [list $failing 1]
+
+test osc-5.5 {frequency that falls, the lower VTUNE last} -body {
+    set run [post [folder falling_last {1.2 {frequency 4.9e9} 0 {frequency 5.0e9}}]]
+    list [passed $run] [regexp {VTUNE 1\.200 V is invalid: frequency 4\.9000 GHz not above} [lindex $run 1]]
+} -result [list $failing 1]
+
+# ---------------------------------------------------------------------
+#  Early stop
+# ---------------------------------------------------------------------
+
+# The deck runs VTUNE 0, 1.2 and 0.4 V in that order. Bounds are those
+# of the locked limits file: swing at least 400 mVpp, current at most
+# 3 mA, cover at least 0 MHz.
+set order {0 1.2 0.4}
+
+proc stopped {name points {listing corner}} {
+    ::osc::next [folder $name $points $::order $listing]
+}
+
+test osc-6.1 {swing 399.9 mVpp at the first point stops the run} -body {
+    set run [post [folder swing_stop {0 {amplitude 0.19995 frequency 4.6e9}} $order]]
+    list [passed $run] [regexp {stopped after VTUNE 0\.000 V: swing_mvpp 399\.9 under its limit 400} [lindex $run 1]]
+} -result [list $failing 1]
+
+test osc-6.2 {swing 400.1 mVpp at the first point goes on} -body {
+    list [stopped swing_on {0 {amplitude 0.20005 frequency 4.6e9}}] \
+        [lindex [post [folder swing_on_post {0 {amplitude 0.20005 frequency 4.6e9}} $order]] 0]
+} -result {{} 1}
+
+test osc-6.3 {current 3.001 mA stops the run} -body {
+    stopped current_stop {0 {current 3.001e-3 frequency 4.6e9}}
+} -result {stop: core_ma 3.0010 over its limit 3}
+
+test osc-6.4 {current 2.999 mA goes on} -body {
+    stopped current_on {0 {current 2.999e-3 frequency 4.6e9}}
+} -result {}
+
+test osc-6.5 {fmin 4800.1 MHz at the lowest VTUNE stops the run} -body {
+    stopped fmin_stop {0 {frequency 4.8001e9 amplitude 0.21}}
+} -result {stop: cover_mhz -0.1 under its limit 0}
+
+test osc-6.6 {fmin 4799.9 MHz at the lowest VTUNE goes on} -body {
+    stopped fmin_on {0 {frequency 4.7999e9 amplitude 0.21}}
+} -result {}
+
+test osc-6.7 {fmax 5199.9 MHz at the highest VTUNE stops the run} -body {
+    stopped fmax_stop {0 {frequency 4.6e9 amplitude 0.21} 1.2 {frequency 5.1999e9 amplitude 0.21}}
+} -result {stop: cover_mhz -0.1 under its limit 0}
+
+test osc-6.8 {fmax 5200.1 MHz at the highest VTUNE goes on} -body {
+    stopped fmax_on {0 {frequency 4.6e9 amplitude 0.21} 1.2 {frequency 5.2001e9 amplitude 0.21}}
+} -result {}
+
+test osc-6.9 {a middle point at 4.81 GHz does not set fmin} -body {
+    ::osc::next [folder middle {0.4 {frequency 4.81e9 amplitude 0.21}} {0.4 0 1.2}]
+} -result {}
+
+test osc-6.10 {least swing of two points, the lower one second} -body {
+    stopped swing_second {0 {amplitude 0.23 frequency 4.6e9} 1.2 {amplitude 0.195 frequency 5.4e9}}
+} -result {stop: swing_mvpp 390.0 under its limit 400}
+
+test osc-6.11 {least swing of two points, the lower one first} -body {
+    ::osc::next [folder swing_first {1.2 {amplitude 0.195 frequency 5.4e9} 0 {amplitude 0.23 frequency 4.6e9}} {1.2 0 0.4}]
+} -result {stop: swing_mvpp 390.0 under its limit 400}
+
+test osc-6.12 {largest current of two points, in both orders} -body {
+    list [stopped current_second {0 {current 1.0e-3 frequency 4.6e9} 1.2 {current 3.2e-3 frequency 5.4e9}}] \
+        [::osc::next [folder current_first {1.2 {current 3.2e-3 frequency 5.4e9} 0 {current 1.0e-3 frequency 4.6e9}} {1.2 0 0.4}]]
+} -result {{stop: core_ma 3.2000 over its limit 3} {stop: core_ma 3.2000 over its limit 3}}
+
+test osc-6.13 {a dead first point stops the run} -body {
+    set run [post [folder dead_stop {0 {amplitude 0.01}} $order]]
+    list [passed $run] [regexp {stopped after VTUNE 0\.000 V: VTUNE 0\.000 V is invalid} [lindex $run 1]]
+} -result [list $failing 1]
+
+test osc-6.14 {every point run prints the figures, even past a bound} -body {
+    dict get [passed [post [folder all_run {0 {amplitude 0.19 frequency 4.6e9} 1.2 {frequency 5.4e9} 0.4 {frequency 5.0e9}}]]] swing_mvpp
+} -result 380.0
+
+test osc-6.15 {the deck's call writes stop 1 and the reason} -body {
+    set path [folder raw_stop {0 {amplitude 0.19995 frequency 4.6e9}} $order]
+    set output [exec sh -c "cd '$path' && exec '[info nameofexecutable]' '$::post_script' next"]
+    list $output [regexp {Values:\n 0\t1\n$} [slurp [file join $path osc_stop.raw]]]
+} -result {{osc: stop: swing_mvpp 399.9 under its limit 400} 1}
+
+test osc-6.16 {the deck's call writes stop 0 to go on} -body {
+    set path [folder raw_on {0 {frequency 4.6e9}} $order]
+    set output [exec sh -c "cd '$path' && exec '[info nameofexecutable]' '$::post_script' next"]
+    list $output [regexp {Values:\n 0\t0\n$} [slurp [file join $path osc_stop.raw]]]
+} -result {{osc: go on} 1}
+
+test osc-6.17 {the deck's call fails on a garbled row and writes no answer} -body {
+    set path [bare raw_garbled "0 1.2 0.4\n" "[rows 0 frequency 4.6e9] 2.1e-8 0 abc 1e-3 1 1 1 1\n"]
+    list [catch {exec sh -c "cd '$path' && exec '[info nameofexecutable]' '$::post_script' next"}] \
+        [file exists [file join $path osc_stop.raw]]
+} -result {1 0}
+
+# Bounds read from other limits files
+proc limits_case {name text} {
+    save [file join $::scratch $name.toml] $text
+}
+
+proc with_limits {path body} {
+    set saved $::osc::limits_file
+    set ::osc::limits_file $path
+    set code [catch {uplevel 1 $body} result]
+    set ::osc::limits_file $saved
+    return -code $code $result
+}
+
+test osc-6.18 {a missing limits file fails} -body {
+    with_limits [file join $scratch nowhere.toml] {
+        catch {::osc::next [folder nolimits {0 {frequency 4.6e9}} $::order]} message
+        set message
+    }
+} -match glob -result {*nowhere.toml: no such file}
+
+test osc-6.19 {a garbled limits row fails} -body {
+    with_limits [limits_case garbled "\[\[spec\]\]\nname = \"swing\"\nfigure = \"osc.swing_mvpp\"\nmin 400\n"] {
+        catch {::osc::next [folder garbled_limits {0 {frequency 4.6e9}} $::order]} message
+        set message
+    }
+} -match glob -result {*garbled line 'min 400'*}
+
+test osc-6.20 {stricter of two rows on one figure, in both orders} -body {
+    set rows {"\[\[spec\]\]\nname = \"a\"\nfigure = \"osc.swing_mvpp\"\nmin = 400\n" "\[\[spec\]\]\nname = \"b\"\nfigure = \"osc.swing_mvpp\"\nmin = 450\n"}
+    list [::limits::bounds [limits_case first [join $rows \n]] osc] \
+        [::limits::bounds [limits_case second [join [lreverse $rows] \n]] osc]
+} -result {{swing_mvpp {min 450}} {swing_mvpp {min 450}}}
+
+test osc-6.21 {a stretch row and another bench's row are left out} -body {
+    ::limits::bounds [limits_case stretch "\[\[spec\]\]\nname = \"a\"\nfigure = \"osc.core_ma\"\nmax = 2\nstretch = true\n\[\[spec\]\]\nname = \"b\"\nfigure = \"tank.q\"\nmin = 8\n"] osc
+} -result {}
+
+test osc-6.22 {a bound that is no number fails} -body {
+    catch {::limits::bounds [limits_case word "\[\[spec\]\]\nname = \"a\"\nfigure = \"osc.core_ma\"\nmax = \"three\"\n"] osc} message
+    set message
+} -match glob -result {*max of osc.core_ma is not a number: 'three'}
+
+test osc-6.23 {a row with neither bound fails} -body {
+    catch {::limits::bounds [limits_case unbound "\[\[spec\]\]\nname = \"a\"\nfigure = \"osc.core_ma\"\n"] osc} message
+    set message
+} -match glob -result {*osc.core_ma has neither min nor max}
+
+# ---------------------------------------------------------------------
+#  Mismatch samples
+# ---------------------------------------------------------------------
+
+test osc-7.1 {a sample stops after the two ends and prints their figures} -body {
+    set path [folder sample_ends {0 {amplitude 0.21 frequency 4.6e9 current 1.1e-3} 1.2 {amplitude 0.3 frequency 5.4e9 current 1.3e-3}} $order sample]
+    set run [post $path]
+    list [::osc::next $path] [dict get [passed $run] swing_mvpp] [dict get [passed $run] core_ma] \
+        [regexp {mismatch sample: VTUNE 0\.400 V not run} [lindex $run 1]]
+} -result {{stop: a mismatch sample needs only the ends of the tuning range} 420.0 1.3000 1}
+
+test osc-7.2 {a sample with one end run goes on, and its report fails} -body {
+    set path [folder sample_one {0 {frequency 4.6e9}} $order sample]
+    list [::osc::next $path] [refused [post $path] {no rows for VTUNE 1.2}]
+} -result {{} {1 1 {}}}
+
+test osc-7.3 {a corner run needs the middle point too} -body {
+    set path [folder corner_ends {0 {frequency 4.6e9} 1.2 {frequency 5.4e9}} $order]
+    list [::osc::next $path] [refused [post $path] {no rows for VTUNE 0.4}]
+} -result {{} {1 1 {}}}
+
+test osc-7.4 {a missing parameter listing fails} -body {
+    set path [folder nolisting {0 {frequency 4.6e9}} $order]
+    file delete [file join $path osc_listing.txt]
+    refused [post $path] {osc_listing.txt: no such file}
+} -result {1 1 {}}
+
+test osc-7.5 {a listing without parameters fails} -body {
+    set path [folder badlisting {0 {frequency 4.6e9}} $order]
+    save [file join $path osc_listing.txt] "\n global symbol definitions:\n"
+    refused [post $path] {osc_listing.txt: no parameter in the listing}
+} -result {1 1 {}}
+
+# ---------------------------------------------------------------------
 #  Failures
 # ---------------------------------------------------------------------
 
@@ -258,7 +475,8 @@ test osc-4.8 {two numbers run together} -body {
 } -result {1 1 {}}
 
 test osc-4.9 {a point of the run without rows} -body {
-    refused [post [bare lost "0 0.4 1.2\n" "[rows 0]$good"]] {no rows for VTUNE 1.2}
+    refused [post [bare lost "0 0.4 1.2\n" "[rows 0 frequency 4.6e9]$good"]] \
+        {no rows for VTUNE 1.2, and no bound stops the run there}
 } -result {1 1 {}}
 
 test osc-4.10 {rows of a point that is not in the run} -body {

@@ -9,7 +9,7 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root thesp]
 package require thesp
-source [file join $root tests limits.tcl]
+source [file join $root benches limits.tcl]
 
 # Corner parameters of the locked limits file as a dict of corner
 # name to a dict of parameter values

@@ -167,6 +167,63 @@ test startup-3.3 {one invalid point among good ones fails every figure} -body {
 } -result [list $failing 1 0]
 
 # ---------------------------------------------------------------------
+#  Early stop
+# ---------------------------------------------------------------------
+
+# The deck runs VTUNE 0.4, 0 and 1.2 V in that order, and the locked
+# limit is 50 ns. tau puts the analytic 90 % time of a 0.2 V envelope
+# from 60 uV at the given start-up; the record is the step run's 63 ns.
+proc slow_start {startup} {
+    set tau [expr {$startup / [startup_time 0.2 60e-6 1.0]}]
+    list {} [list shape startup tau $tau length 63e-9]
+}
+
+proc planned {path order} {
+    foreach stem {settled startup} {
+        save [file join $path ${stem}_points.txt] "$order\n"
+    }
+    return $path
+}
+
+test startup-5.1 {start-up 50.1 ns at the first point stops the run} -body {
+    set path [planned [folder stop_50p1 [list 0.4 [slow_start 50.1e-9]]] {0.4 0 1.2}]
+    set run [post $path]
+    list [::startup::next $path] [passed $run] \
+        [regexp {stopped after VTUNE 0\.400 V: startup_ns 50\.1.. over its limit 50} [lindex $run 1]]
+} -match glob -result [list {stop: startup_ns 50.1* over its limit 50} $failing 1]
+
+test startup-5.2 {start-up 49.9 ns at the first point goes on} -body {
+    set path [planned [folder on_49p9 [list 0.4 [slow_start 49.9e-9]]] {0.4 0 1.2}]
+    list [::startup::next $path] [refused [post $path] {no rows for VTUNE 0.0, and no bound stops the run there}]
+} -result {{} {1 1 {}}}
+
+test startup-5.3 {latest start-up of two points, the late one second} -body {
+    set path [planned [folder late_second [list 0.4 [slow_start 20e-9] 0 [slow_start 51e-9]]] {0.4 0 1.2}]
+    ::startup::next $path
+} -match glob -result {stop: startup_ns 51.0* over its limit 50}
+
+test startup-5.4 {latest start-up of two points, the late one first} -body {
+    set path [planned [folder late_first [list 0 [slow_start 51e-9] 0.4 [slow_start 20e-9]]] {0 0.4 1.2}]
+    ::startup::next $path
+} -match glob -result {stop: startup_ns 51.0* over its limit 50}
+
+test startup-5.5 {a step run under 90 % of the settled amplitude stops the run} -body {
+    set path [planned [folder under_stop [list 0.4 {{} {shape startup amplitude 0.16}}]] {0.4 0 1.2}]
+    list [::startup::next $path] [passed [post $path]]
+} -result [list {stop: VTUNE 0.400 V is invalid} $failing]
+
+test startup-5.6 {every point run prints the figures, even past the bound} -body {
+    dict get [passed [post [folder all_run [list 0.4 [slow_start 51e-9]]]]] startup_ns
+} -match glob -result {51.0*}
+
+test startup-5.7 {the deck's call writes stop 1 and the reason} -body {
+    set path [planned [folder raw_stop [list 0.4 [slow_start 50.1e-9]]] {0.4 0 1.2}]
+    set output [exec sh -c "cd '$path' && exec '[info nameofexecutable]' '$::post_script' next"]
+    list [string match {startup: stop: startup_ns 50.1* over its limit 50} $output] \
+        [regexp {Values:\n 0\t1\n$} [slurp [file join $path startup_stop.raw]]]
+} -result {1 1}
+
+# ---------------------------------------------------------------------
 #  Failures
 # ---------------------------------------------------------------------
 
@@ -197,7 +254,8 @@ test startup-4.6 {missing startup_points.txt} -body {
 
 test startup-4.7 {settled and step runs at different points} -body {
     set path [folder apart [list 0 {{} {shape startup}} 1.2 {{} {shape startup}}]]
-    save [file join $path startup_points.txt] "1.2 0\n"
+    save [file join $path startup_points.txt] "0\n"
+    save [file join $path startup.dat] [rows 0 shape startup]
     refused [post $path] {settled and step runs hold different VTUNE points}
 } -result {1 1 {}}
 

@@ -8,7 +8,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches osc_post.tcl]
-source [file join $root tests limits.tcl]
+source [file join $root benches limits.tcl]
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] thesp-vco-[pid]]
 file delete -force $scratch
@@ -48,7 +48,7 @@ proc run {folder args} {
 # ---------------------------------------------------------------------
 
 # Fields of one [[corner]] or [[spec]] table of the locked limits, as a
-# dict (tests/limits.tcl)
+# dict (benches/limits.tcl)
 proc locked {kind name {path ""}} {
     if {$path eq ""} {
         set path [file join $::root signoff vco.limits.toml]
@@ -121,13 +121,20 @@ proc bench_deck {bench title edits {corner tt}} {
 #  Runs at tt and VTUNE 0
 # ---------------------------------------------------------------------
 
-# The osc bench at VTUNE 0 alone, measured by its own post script
+# The osc bench at VTUNE 0 alone, measured by its own post script. The
+# start-up case needs the startup bench's thermal seed, 30 aC, which
+# takes the 22 ns record that the osc bench had with it.
 proc oscillate {{corner tt} {vtune 0}} {
     set folder [file join $::scratch osc-$corner-$vtune]
-    set deck [bench_deck osc.sp "osc bench at $corner, VTUNE $vtune" \
-        [list "set points = ( 0 0.4 1.2 )" "set points = ( $vtune )"] $corner]
-    if {![string match "*set points = ( $vtune )*" $deck]} {
-        error "osc.sp: its tuning points are not the ones this test edits"
+    set edits [list "set points = ( 0 1.2 0.4 )" "set points = ( $vtune )" \
+        ".param seed_charge = 60f" ".param seed_charge = 30a" \
+        "tran 4p 15.001n 0 4p" "tran 4p 22.001n 0 4p" \
+        "\$ROOT" $::root]
+    set deck [bench_deck osc.sp "osc bench at $corner, VTUNE $vtune" $edits $corner]
+    foreach {from to} $edits {
+        if {[string first $to $deck] < 0} {
+            error "osc.sp: it has no '$from' for this test to edit"
+        }
     }
     save [file join $folder run.sp] $deck
     lassign [run $folder ngspice -b run.sp] status output

@@ -38,6 +38,7 @@ proc close_to {expected actual bound} {
 #   startup   A0 e^(t/tau) limited smoothly at A, with A0 = seed
 #   step      A * ratio before the time change, A after
 #   dip       startup, times ratio from the time from to change
+#   decay     A e^(-t/tau), a tank left ringing with a loop gain under one
 # The 10 ps step puts every peak of a 5 GHz sine on a sample. Rows
 # are kept by their arguments, since many cases share a point.
 proc rows {vtune args} {
@@ -66,6 +67,9 @@ proc rows {vtune args} {
             }
             step {
                 set envelope [expr {$time < $change ? $amplitude * $ratio : $amplitude}]
+            }
+            decay {
+                set envelope [expr {$amplitude * exp(-$time / $tau)}]
             }
             dip {
                 set envelope [expr {$amplitude / sqrt(1.0 + $growth * exp(-2.0 * $time / $tau))}]
