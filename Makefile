@@ -2,6 +2,15 @@
 #  Makefile : builds Thesp's netlists and layouts, runs the tests
 # =====================================================================
 
+# kit and KLayout's Python, the defaults of .ci/run
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
+
+# A failed recipe's target is deleted, so that a half-written file,
+# such as a GDS without markers, is never taken as built.
+.DELETE_ON_ERROR:
+
 # tank spiral, sized by thesp size, and the family that holds the
 # leaf cells to sign-off, from parameter files
 SIZED   := tank_1n0
@@ -37,7 +46,6 @@ VCO_TOP      := $(BUILD)/layout/vco.gds vco/wires.txt
 VCO_WIRING   := $(BUILD)/extracted/vco_wiring.spice
 VCO_EXTRACT  := $(BUILD)/vco/vco_extracted.spice
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE   ?= python3
 
 .PHONY: all vco test signoff study study-core study-top clean
 
@@ -189,6 +197,29 @@ study-top: $(VCO_EXTRACT) $(L_CROSSINGS:%=$(BUILD)/thesp/tank_1n0_l%_pi.lib)
 	    --out $(BUILD)/study/top_schematic
 	signoff sim signoff/vco.toml tank startup --corner $(STUDY_CORNERS) --schematic --samples 0 -j 2 \
 	    --out $(BUILD)/study/top_schematic_step
+
+# The schematic with each varactor bank folded into one kit device of
+# m equal to its finger count, which runs the osc bench in a tenth of
+# the time or less. Only study runs on the schematic may use it, never
+# a signed-off netlist. The osc bench runs on both forms into
+# build/study/fold and build/study/unfolded.
+FOLD_STUDY := $(BUILD)/vco/vco_folded.spice
+
+$(FOLD_STUDY): vco/vco.spice vco/vco_core.spice vco/varactor.spice tools/fold_study.tcl
+	mkdir -p $(dir $@)
+	tclsh tools/fold_study.tcl $(wordlist 1,3,$^) $@
+
+# The folded run goes ahead when the unfolded one exits 1, as every osc
+# run does while the buffer's rows are not measured, and the target
+# fails when either run failed.
+.PHONY: study-fold
+study-fold: $(FOLD_STUDY) $(BUILD)/thesp/tank_1n0_pi.lib
+	status=0; \
+	signoff sim signoff/vco.toml osc --corner $(STUDY_CORNERS) --samples 0 --schematic -j 3 \
+	    --out $(BUILD)/study/unfolded || status=1; \
+	signoff sim signoff/vco.toml osc --corner $(STUDY_CORNERS) --samples 0 --schematic \
+	    -D vco_schematic=$(FOLD_STUDY) -j 3 --out $(BUILD)/study/fold || status=1; \
+	exit $$status
 
 study: $(BUILD)/thesp/tank_1n0_pi.lib $(L_CROSSINGS:%=$(BUILD)/thesp/tank_1n0_l%_pi.lib)
 	signoff sim signoff/vco.toml varactor tank bias loop settle --corner $(STUDY_CORNERS) --schematic -j 2 --out $(BUILD)/study
