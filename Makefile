@@ -121,7 +121,7 @@ $(BUILD)/layout/vco_core.gds: $(VCO_SIZES) $(VCO_SCRIPTS)
 $(EXTRACTED) &: $(VCO_GDS) $(VCO_NETLISTS) signoff/vco.toml
 	signoff extract signoff/vco.toml vco_core varactor
 
-$(CORE_STUDY): $(BUILD)/extracted/vco_core.spice vco/vco.spice tools/core_study.tcl
+$(CORE_STUDY): $(BUILD)/extracted/vco_core.spice vco/vco.spice tools/core_study.tcl tools/script.tcl
 	mkdir -p $(dir $@)
 	tclsh tools/core_study.tcl $< vco/vco.spice $@
 
@@ -144,7 +144,7 @@ doc/vco_top.png: $(BUILD)/layout/vco.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd style=top -rd cell=vco -rd png=$@
 
 $(VCO_EXTRACT): vco/vco.spice $(BUILD)/extracted/vco_core.spice $(BUILD)/thesp/tank_1n0_extracted.spice \
-                $(VCO_WIRING) tools/vco_extracted.tcl $(SOURCES)
+                $(VCO_WIRING) tools/vco_extracted.tcl tools/script.tcl $(SOURCES)
 	tclsh tools/vco_extracted.tcl $(wordlist 1,4,$^) $@
 
 # ---------------------------------------------------------------------
@@ -205,7 +205,7 @@ study-top: $(VCO_EXTRACT) $(L_CROSSINGS:%=$(BUILD)/thesp/tank_1n0_l%_pi.lib)
 # build/study/fold and build/study/unfolded.
 FOLD_STUDY := $(BUILD)/vco/vco_folded.spice
 
-$(FOLD_STUDY): vco/vco.spice vco/vco_core.spice vco/varactor.spice tools/fold_study.tcl
+$(FOLD_STUDY): vco/vco.spice vco/vco_core.spice vco/varactor.spice tools/fold_study.tcl tools/script.tcl
 	mkdir -p $(dir $@)
 	tclsh tools/fold_study.tcl $(wordlist 1,3,$^) $@
 

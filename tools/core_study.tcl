@@ -14,20 +14,7 @@
 
 set usage "usage: core_study.tcl EXTRACTED_CORE VCO_SCHEMATIC OUTPUT"
 
-proc fail {message} {
-    puts stderr "core_study: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {![file isfile $path]} {
-        fail "'$path' not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [info script]] script.tcl]
 
 if {[llength $argv] != 3} {
     puts stderr $usage

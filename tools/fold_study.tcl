@@ -13,20 +13,7 @@
 
 set usage "usage: fold_study.tcl VCO_SCHEMATIC CORE_SCHEMATIC VARACTOR_SCHEMATIC OUTPUT"
 
-proc fail {message} {
-    puts stderr "fold_study: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {![file isfile $path]} {
-        fail "'$path' not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [info script]] script.tcl]
 
 proc comment {line} {
     set line [string trim $line]
@@ -197,32 +184,30 @@ set folded [lreplace $folded $at $at "* bank, $count fingers as one device" $dev
 #  Core and top cell
 # ---------------------------------------------------------------------
 
-set banks {}
-set core {}
-foreach line $core_body {
-    set renamed [rename $line varactor varactor_folded]
-    if {$renamed ne ""} {
-        lappend banks [instance $line]
-        set line $renamed
+# Body lines with every instance of cell renamed, and the names of
+# those instances
+proc retarget {body cell renamed} {
+    set lines {}
+    set names {}
+    foreach line $body {
+        set changed [rename $line $cell $renamed]
+        if {$changed ne ""} {
+            lappend names [instance $line]
+            set line $changed
+        }
+        lappend lines $line
     }
-    lappend core $line
+    return [list $lines $names]
 }
+
+lassign [retarget $core_body varactor varactor_folded] core banks
 foreach name {xvp xvn} {
     if {$name ni $banks} {
         fail "$core_path has no [string toupper $name] instance of varactor"
     }
 }
 
-set cores {}
-set top {}
-foreach line $top_body {
-    set renamed [rename $line vco_core vco_core_folded]
-    if {$renamed ne ""} {
-        lappend cores [instance $line]
-        set line $renamed
-    }
-    lappend top $line
-}
+lassign [retarget $top_body vco_core vco_core_folded] top cores
 if {"xcore" ni $cores} {
     fail "$top_path has no XCORE instance of vco_core"
 }

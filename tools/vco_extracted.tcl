@@ -24,20 +24,11 @@ package require thesp
 
 set usage "usage: vco_extracted.tcl SCHEMATIC CORE SPIRAL WIRING OUTPUT"
 
-proc fail {message} {
-    puts stderr "vco_extracted: $message"
-    exit 1
-}
+source [file join [file dirname [info script]] script.tcl]
 
-proc slurp {path} {
-    if {![file isfile $path]} {
-        fail "'$path' not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    # continuation lines joined
-    regsub -all {\n\+} $text " " text
+# Netlist text with its continuation lines joined
+proc netlist {path} {
+    regsub -all {\n\+} [slurp $path] " " text
     return $text
 }
 
@@ -74,7 +65,7 @@ lassign $argv schematic_path core_path spiral_path wiring_path output
 #  Schematic
 # ---------------------------------------------------------------------
 
-lassign [subckt [slurp $schematic_path] vco $schematic_path] top_ports cell
+lassign [subckt [netlist $schematic_path] vco $schematic_path] top_ports cell
 set spirals {}
 set core_ports {}
 foreach line $cell {
@@ -112,7 +103,7 @@ if {[dict size $spirals] != 2} {
 #  Core
 # ---------------------------------------------------------------------
 
-lassign [subckt [slurp $core_path] vco_core $core_path] core_header core_body
+lassign [subckt [netlist $core_path] vco_core $core_path] core_header core_body
 if {[llength $core_header] != [llength $core_ports]} {
     fail "$core_path has ports '$core_header', the schematic's core instance [llength $core_ports] nets"
 }
@@ -165,7 +156,7 @@ foreach line $core_body {
 #  Spirals
 # ---------------------------------------------------------------------
 
-lassign [subckt [slurp $spiral_path] tank_1n0 $spiral_path] spiral_ports spiral_body
+lassign [subckt [netlist $spiral_path] tank_1n0 $spiral_path] spiral_ports spiral_body
 if {$spiral_ports ne "LA LB VSS"} {
     fail "$spiral_path: tank_1n0 has ports '$spiral_ports', not 'LA LB VSS'"
 }

@@ -1,0 +1,19 @@
+# =====================================================================
+#  script.tcl : error exit and file reader of the tools
+# =====================================================================
+
+# Message under the running tool's name on stderr, and exit 1
+proc fail {message} {
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {![file isfile $path]} {
+        fail "'$path' not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
