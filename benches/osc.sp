@@ -55,8 +55,9 @@ ISEED outn  outp  pwl(0 0 5p {seed_charge / 5p} 10p 0)
 * the least swing and the largest current. The parameter listing tells
 * a sample's models from a corner's.
 *
-* 15 ns at a 4 ps step holds the growth from the seed and the last
-* 50 cycles at 4.1 GHz after it (VCO datasheet, section 8.5). The stop
+* 16 ns at a 4 ps step holds the growth from the seed and the last
+* 50 cycles after it down to 3.8 GHz, so a fault that pulls the band
+* down is still read (VCO datasheet, section 8.5). The stop
 * time lies off the 4 ps grid, because a run that ended exactly on it
 * aborted on its last step at tt.
 
@@ -72,7 +73,7 @@ listing param > osc_listing.txt
 save outp outn vtune xdut.xcore.tail xdut.xcore.xvp.g xdut.xcore.xvn.g vdd#branch
 foreach vtune_volts $points
   alter vtune dc = $vtune_volts
-  tran 4p 15.001n 0 4p
+  tran 4p 16.001n 0 4p
   let vd = v(outp) - v(outn)
   let supply = -i(vdd)
   let oxide_p = v(xdut.xcore.xvp.g) - v(vtune)

@@ -51,7 +51,7 @@ ISEED outn  outp  pwl(0 0 {seed_at + 1p} 0 {seed_at + 6p} {seed_charge / 5p} {se
 * start-up is counted to 90 % of the settled run's amplitude and not of
 * the step run's own. The 63 ns step run reads a start-up up to the
 * row's 50 ns with the last 50 cycles at 4.1 GHz after it, and the
-* 15 ns settled run is the osc bench's run.
+* 16 ns settled run is the osc bench's run.
 *
 * VTUNE 0.4 V runs first, because the gate kick costs most there. After
 * each point the post script judges the points so far against the
@@ -77,7 +77,7 @@ foreach vtune_volts $points
       alterparam stepped = 0
       alterparam seed_at = 0
       alterparam seed_charge = 60f
-      set stop_time = 15.001n
+      set stop_time = 16.001n
       set data = settled.dat
     else
       alterparam stepped = 1

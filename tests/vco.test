@@ -128,7 +128,7 @@ proc oscillate {{corner tt} {vtune 0}} {
     set folder [file join $::scratch osc-$corner-$vtune]
     set edits [list "set points = ( 0 1.2 0.4 )" "set points = ( $vtune )" \
         ".param seed_charge = 60f" ".param seed_charge = 30a" \
-        "tran 4p 15.001n 0 4p" "tran 4p 22.001n 0 4p" \
+        "tran 4p 16.001n 0 4p" "tran 4p 22.001n 0 4p" \
         "\$ROOT" $::root]
     set deck [bench_deck osc.sp "osc bench at $corner, VTUNE $vtune" $edits $corner]
     foreach {from to} $edits {
