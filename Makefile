@@ -221,6 +221,28 @@ study-fold: $(FOLD_STUDY) $(BUILD)/thesp/tank_1n0_pi.lib
 	    -D vco_schematic=$(FOLD_STUDY) -j 3 --out $(BUILD)/study/fold || status=1; \
 	exit $$status
 
+# The composed netlist with the HBT pin wiring that Magic leaves out,
+# at its slow_hot hand figures (doc/vco.rst section 8.2.1), and the osc
+# and tank benches at slow_hot without and with it into
+# build/study/hbt_without and build/study/hbt_with. signoff sim exits 1
+# while the buffer's rows are not measured, so a run counts when its
+# post scripts printed the swing and the tank Q.
+HBT_WIRING := OUTP {c 8.19 b 25.0 e 0.41} OUTN {c 8.19 b 38.3 e 0.41}
+HBT_STUDY  := $(BUILD)/vco/vco_hbt.spice
+HBT_RUN     = signoff sim signoff/vco.toml osc tank --corner slow_hot --samples 0 -j 2 $2 \
+                  --out $(BUILD)/study/$1; \
+              grep -q '^swing_mvpp = [0-9]' $(BUILD)/study/$1/spec/osc/slow_hot/post.log && \
+              grep -q '^q = [0-9]' $(BUILD)/study/$1/spec/tank/slow_hot/post.log
+
+$(HBT_STUDY): $(VCO_EXTRACT) tools/hbt_wiring.tcl tools/script.tcl
+	mkdir -p $(dir $@)
+	tclsh tools/hbt_wiring.tcl $< "$(HBT_WIRING)" $@
+
+.PHONY: study-hbt
+study-hbt: $(HBT_STUDY)
+	$(call HBT_RUN,hbt_without,)
+	$(call HBT_RUN,hbt_with,-D vco_extracted=$(HBT_STUDY))
+
 study: $(BUILD)/thesp/tank_1n0_pi.lib $(L_CROSSINGS:%=$(BUILD)/thesp/tank_1n0_l%_pi.lib)
 	signoff sim signoff/vco.toml varactor tank bias loop settle --corner $(STUDY_CORNERS) --schematic -j 2 --out $(BUILD)/study
 	signoff sim signoff/vco.toml step --corner $(STUDY_CORNERS) --schematic -j 3 --out $(BUILD)/study/step
