@@ -539,3 +539,162 @@ cover them, followed by two findings of the new startup bench.
      - Not fixed. The remedy of 6.5 also serves this.
      - vox_peak_v of the startup bench, printed by the full run (doc/vco.rst
        section 5.7). No row of the specification holds it.
+
+7 Review of the layout landing and the next release's plan
+==========================================================
+
+The circuit and floorplan as laid out, the power-up assist, the CI
+budget after extraction, the output buffer and the LNA load were
+reviewed against the locked rows before the next release's blocks were
+designed. The findings are listed below with their state in this
+release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 24 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 22
+     - A startup bench that reads its reference from its own step run
+       cannot catch assist_dead
+     - high
+     - With the assist dead the gates relax over about 0.5 us, and at
+       VTUNE 0.4 V the step run's envelope moves about 0.2 % over its
+       last 20 cycles while it is still 20 % under the settled swing.
+       Read against its own end, it passes 90 % near 10 ns.
+     - The startup bench keeps its run from the operating point as the
+       reference amplitude.
+     - benches/startup.sp and startup_post.tcl count to 90 % of the
+       settled run's amplitude, and tests/startup.test startup-1.2
+       (a step run 7.5 % low) and startup-2.1 to 2.6 hold it. The
+       assist and assist_dead come with their own issue, and the
+       startup row stays unmet in signoff/pending until then.
+   * - 23
+     - The locked pending list had no row that the LNA's configuration
+       can use
+     - high
+     - signoff matches pending keys by the configuration's name, so an
+       unbuilt LNA configuration would fail with nothing open.
+     - The locked pending list holds lna:drc, lna:lvs, lna:pex,
+       lna:spec and lna:faults.
+     - The lock of this release (signoff/lna.limits.toml and the
+       locked pending list, ``signoff lock`` passes). The LNA's own
+       configuration comes with its issue.
+   * - 24
+     - The first next-release budget overran 60 minutes on two cores
+     - high
+     - From the measured rates the next release needed 62 min with no
+       margin and 65 to 70 min with signoff's scheduling.
+     - The records and the order of the points are the levers: a seed
+       near the amplitude and a shorter osc record, the mismatch
+       samples at the ends of the tuning range, and benches that run
+       the likeliest failing point first and stop at a failing value.
+     - Section 8 of this table, doc/vco.rst sections 8.5 and 8.7 (the
+       time of each bench, fault and check on two cores).
+   * - 25
+     - The LNA's peak window cannot absorb the spiral's inductance
+       error
+     - medium
+     - A fixed load peaks 135 to 280 MHz higher with L at the
+       Greenhouse or FEM value than with Mohan's, against a window of
+       400 MHz of which the corners take about 316.
+     - The LNA's benches run outside CI with L at the Greenhouse value
+       and 10 % below Mohan before the MIM is chosen.
+     - Not built: the LNA load comes with its own issue
+       (next:lna_load and lna:* in signoff/pending).
+   * - 26
+     - A pulse timed by RC alone gives no help on slow supply ramps
+     - medium
+     - A linear ramp leaves (tau/T)(1 - e^(-T/tau)) of the step's kick
+       on the gates, 91 % for 100 ns and 43 % for 1 us, while an RC
+       pulse rises with the supply.
+     - The assist's pulse is held until VDD passes about 1.0 V and then
+       timed.
+     - Not built: the power-up assist comes with its own issue, and
+       vco:spec:startup stays in signoff/pending.
+
+8 Review of the VCO layout
+==========================
+
+The laid-out VCO was run on a clean clone with an empty HOME on two
+cores, tried on a fresh machine, and measured for the osc bench's cost
+and the extraction's omissions. Each point is listed below with the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 24 20
+
+   * - No.
+     - Point
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 8.0
+     - The lock changed for the buffer and the LNA
+     - high
+     - vco.limits.toml gained buffer_swing, buffer_current and pulling,
+       and lna.limits.toml is new.
+     - The lock is copied in a commit of its own, and the buffer's
+       three rows stand in signoff/pending.
+     - ``signoff lock`` passes; .ci/run prints the pending rows.
+   * - 8.1
+     - CI took 48 to 55 min on two cores, against 38 min for the
+       present checks
+     - high
+     - The 180 varactor fingers carry about 7700 of 8434 equations, so
+       no solver option cuts an osc run by 2x with the figures kept.
+     - The osc bench seeds near its amplitude and runs 16 ns a point,
+       the mismatch samples run VTUNE 0 and 1.2 V only, and the osc and
+       startup benches run the likeliest failing point first and stop
+       at a failing value.
+     - doc/vco.rst section 8.5 (the new bench beside the old at every
+       corner and point, within 0.2 MHz and 0.03 %), section 8.7 (the
+       CI time on two cores), tests/osc.test osc-5.1 to 5.5 (a planted
+       decaying oscillation and the tuning rule), osc-6.1 to 6.23 (the
+       early stop, each bound with a point on either side, both orders,
+       missing and garbled limits) and osc-7.1 to 7.5 (sample runs),
+       tests/startup.test startup-5.1 to 5.7.
+   * - 8.2
+     - A fresh machine's make stopped at once
+     - high
+     - With nothing exported, thesp stopped on PDK_ROOT and the geometry
+       check on PYTHON_EXE, and ``make test`` failed 82 cases.
+     - The Makefile takes the defaults of .ci/run and exports them,
+       .ci/run builds with both unset, and make deletes a target whose
+       recipe failed.
+     - .ci/run (``make all`` and ``make test`` with PDK_ROOT and
+       PYTHON_EXE unset), README section 2.1 (the times of ``make`` and
+       ``make test`` on a fresh clone with ``env -i``).
+   * - 8.3
+     - thesp reported files that it did not write
+     - medium
+     - An output path that is a folder gave "wrote" and a .tmpPID file,
+       a NAME.gds folder was deleted, a failed marker step left a GDS
+       without markers, -f 2400M and -f 5meg were refused with words
+       that did not say what was read, and the footprint's meaning was
+       not written.
+     - Each command checks its output paths before it writes, a layout
+       is moved into place only after its marker step, each unit
+       message gives the value read, and the help and README say what
+       the footprint bounds.
+     - tests/command.test (the cases of this point, each with a check
+       that nothing outside the output was written or removed).
+   * - 8.4
+     - The extraction leaves out the HBT wiring's resistance and the
+       lead-to-core coupling
+     - low
+     - Magic extracts no resistance in the wires to an npn13G2, and
+       the composition has no lead-to-core capacitance and counts the
+       TopMetal2 fringe at the core's edge twice.
+     - Both are estimated and written into the datasheet. The
+       composition is not changed.
+     - doc/vco.rst section 8.2 (the hand resistance of the HBT wiring
+       and an osc and tank run at slow_hot with it added), tests for
+       tools/hbt_wiring.tcl in tests/hbt_wiring.test.

@@ -748,7 +748,10 @@ benches/osc_post.tcl measures every point and prints each figure as the
 worst over the points. A point that is dead (under 50 mVpp), still
 growing (envelope more than 2 % from its final value over the last 20
 cycles) or outside 3 to 8 GHz turns every figure into a failing value
-and prints no frequency.
+and prints no frequency. The figures of sections 5 to 7 were read with
+that bench. The bench now seeds the tank at about 100 mV, runs 16 ns a
+point in the order 0, 1.2 and 0.4 V and stops early once a figure is
+past its limit (section 8.5).
 
 5.1 Corners
 -----------
@@ -1936,6 +1939,235 @@ on the tank nets, and the composer's refusals of a missing or garbled
 input. signoff's pex passes on it with 1,365 fF of wiring, at least half
 of what Magic finds on the whole layout.
 
+8.2.1 HBT pin wiring
+~~~~~~~~~~~~~~~~~~~~
+
+Magic puts each npn13G2 pin on the root of its net, so the core's RC
+extraction holds no resistance in the wires that join the pair to the
+tank, to TAIL and across to the opposite collectors. Those wires were
+counted by hand from the drawing of layout/pair.py and
+layout/vco_core.py. Each collector and base path runs from the kit
+cell's terminal to the TopMetal1 plate of the coupling MIM, where the
+tank current flows, and each emitter path runs to the axis, where the
+two emitters meet and the TAIL riser leaves. The kit cell's own
+collector and base bars belong to the device and are left out.
+
+The sheet and via resistances below come from the SG13G2 Process
+Specification Rev. 1.2, sections 2.13 and 2.14. The tt column holds the
+target values. The slow_hot column holds the maximum raised to 125 C
+with the TC1 of section 2.13. The specification gives no temperature
+coefficient for vias, so each via takes that of the metal below it, as
+the spiral model does for TopVia2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - tt
+     - slow_hot
+     - Unit
+   * - Metal1
+     - 0.110
+     - 0.180
+     - ohm/sq
+   * - Metal2 to Metal4
+     - 0.088
+     - 0.138
+     - ohm/sq
+   * - TopMetal1
+     - 0.018
+     - 0.0286
+     - ohm/sq
+   * - Via1
+     - 9
+     - 26.7
+     - ohm per cut
+   * - Via2 to Via4
+     - 9
+     - 26.9
+     - ohm per cut
+   * - TopVia1
+     - 2.2
+     - 5.37
+     - ohm per cut
+
+The squares and cuts of each pin's path and its resistance are listed
+below. Q1, drawn on the right, has its collector on OUTP, and Q2 is its
+mirror image. The cuts of one array are taken in parallel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal (squares)
+     - Vias (cuts)
+     - tt (ohm)
+     - slow_hot (ohm)
+   * - Q1 collector to OUTP, Q2 collector to OUTN
+     - Metal1 pad 0.97, Metal2 strap 1.83, TopMetal1 to the plate 0.23
+     - Via1 4, Via2 102, Via3 102, Via4 102, TopVia1 18
+     - 2.91
+     - 8.19
+   * - Q1 base to OUTN (Metal3 cross)
+     - Metal1 pad 0.68, Metal2 drop 3.58, Metal3 cross 25.2, TopMetal1
+       0.23
+     - Via1 4, Via2 2, Via3 102, Via4 102, TopVia1 18
+     - 9.66
+     - 25.0
+   * - Q2 base to OUTP (Metal4 cross)
+     - Metal1 pad 0.68, Metal2 drop 4.58, Metal4 cross 25.2, TopMetal1
+       0.23
+     - Via1 4, Via2 2, Via3 2, Via4 102, TopVia1 18
+     - 14.16
+     - 38.3
+   * - Q1 emitter, Q2 emitter to TAIL
+     - Metal2 bar 2.96
+     - none
+     - 0.26
+     - 0.41
+
+The vias set these figures. The four Via1 cuts of every collector and
+base pad give 2.25 ohm at tt, and each two-cut riser of a base cross
+4.5 ohm. Q2's base climbs to Metal4 through one riser more than Q1's, so
+it reads 47 % higher at tt. The base wiring is of the order of the
+model's own extrinsic base resistance, which is 26 ohm at tt and about
+38 ohm at slow_hot for npn13G2 at Nx=1 (rbx with its corner factor and
+temperature exponent). The stack from Metal2 to TopMetal1 at each side
+(0.39 ohm at tt) carries one device's collector current and the other's
+base current, and it is counted in both pins.
+
+A probe outside the project solved the same paths on the drawn shapes
+of build/layout/vco_core.gds with KLayout's R extractor (tessellation,
+every cut drawn, the same sheet and via values). Its figures are listed
+below beside the hand figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - tt, hand / extractor (ohm)
+     - slow_hot, hand / extractor (ohm)
+   * - Q1 collector
+     - 2.91 / 3.00
+     - 8.19 / 8.34
+   * - Q1 base
+     - 9.66 / 9.68
+     - 25.03 / 25.07
+   * - Q2 base
+     - 14.16 / 14.15
+     - 38.34 / 38.32
+   * - Q1 emitter
+     - 0.26 / 0.21
+     - 0.41 / 0.33
+
+The collector and base figures agree within 3 %. The hand count of the
+emitter leaves out the width of the TAIL riser at the axis and reads
+25 % high. The Metal3 cross of Q1's base, measured on the drawn shape,
+is 12.6 by 0.5 um (6.3 um2 in a perimeter of 26.2 um), the 25.2 squares
+of the hand count. Magic's lumped resistance of that shape alone reads
+2 ohm in whole ohms, against 2.22 ohm by hand at tt.
+
+tools/hbt_wiring.tcl writes a copy of the composed netlist with one
+resistor in series with each collector, base and emitter, at the
+slow_hot figures above. It finds each device by its collector net, so
+the order of the instances in the file does not matter, and it refuses
+a netlist without exactly two npn13G2 instances or with a pin that it
+cannot read (tests/hbt_wiring.test). ``make study-hbt`` writes the copy
+as below and runs the osc and tank benches at slow_hot on the composed
+netlist as built (build/study/hbt_without) and on the copy
+(build/study/hbt_with), both with ``signoff sim signoff/vco.toml osc
+tank --corner slow_hot --samples 0 -j 2``, the second with ``-D
+vco_extracted=build/vco/vco_hbt.spice``.
+
+.. code-block:: text
+
+   tclsh tools/hbt_wiring.tcl build/vco/vco_extracted.spice \
+       "OUTP {c 8.19 b 25.0 e 0.41} OUTN {c 8.19 b 38.3 e 0.41}" \
+       build/vco/vco_hbt.spice
+
+Both runs read the netlist as the vco cell's extracted netlist, which
+signoff/vco.toml names through the variable vco_extracted. signoff maps
+the osc bench's probes of xdut.xcore.tail and the bank gates to the
+flat names of that netlist only on the extracted path, and with
+``--schematic`` the same probes find no vector in the flat composed
+netlist. The runs used the osc bench of section 8.5 (16 ns a point).
+Their figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at slow_hot
+     - composed netlist
+     - with the HBT wiring
+     - change
+   * - f at VTUNE 0, fmin (GHz)
+     - 4.4121
+     - 4.4093
+     - -2.8 MHz
+   * - f at VTUNE 0.4 V (GHz)
+     - 5.1253
+     - 5.1218
+     - -3.5 MHz
+   * - f at VTUNE 1.2 V, fmax (GHz)
+     - 5.4812
+     - 5.4774
+     - -3.8 MHz
+   * - cover_mhz
+     - 281.2
+     - 277.4
+     - -3.8 MHz
+   * - swing at VTUNE 0 (mVpp), the worst point
+     - 530.0
+     - 529.6
+     - -0.08 %
+   * - swing at VTUNE 0.4 V (mVpp)
+     - 809.8
+     - 811.1
+     - +0.16 %
+   * - swing at VTUNE 1.2 V (mVpp)
+     - 1015.6
+     - 1017.0
+     - +0.14 %
+   * - core_ma (worst point)
+     - 0.9342
+     - 0.9345
+     - +0.03 %
+   * - tank Q
+     - 9.3778
+     - 9.3712
+     - -0.07 %
+   * - tank f0 (GHz)
+     - 5.18541
+     - 5.18539
+     - -0.02 MHz
+
+The wiring lowers the band by 2.8 to 3.8 MHz, under 0.07 % of
+frequency, as expected from the delay that the base resistance adds to
+the loop. It moves the swing by under 0.2 % and the worst swing by
+0.4 mVpp. The tank bench, which runs with the tail off, reads Q 0.07 %
+lower and the same f0, since there the wiring lies in series with the
+transistors' small junction capacitances alone. The composed netlist
+without these resistors therefore errs by under 0.1 % of frequency,
+towards a higher band, against 277 MHz of cover at slow_hot. Only
+slow_hot was run, the corner of the highest wiring resistance and the
+least swing. The tt and fast_cold corners were not run.
+
+8.2.2 Coupling between the leads and the core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The composition leaves out the capacitance between the top-level leads
+and the core's metal, because the wiring part is extracted without the
+core. It also counts the TopMetal2 fringe twice where the leads meet the
+core's edge, once in the core's extraction and once in the wiring part.
+A single capacitance extraction of the whole top cell with only the
+spiral metal inside IND removed, a probe outside the project, found the
+coupling that the composition leaves out to be 0.14 fF per side, from
+the lead ends beside the bank MIMs. It found the doubled fringe to be
+1.25 fF too much on each tank node and 2.47 fF on VDD. With the netlist
+moved onto that single extraction, the osc bench at tt read fmin 2.3 MHz
+and fmax 4.5 MHz higher. The composition therefore errs by under 0.1 %
+of frequency, towards a lower band, and it stands unchanged.
+
 8.3 Rows after extraction
 -------------------------
 
@@ -2022,7 +2254,8 @@ tank Q at slow_hot (9.378, 17 % over 8, at VTUNE 0.4 V where f0 is
 
 The startup row misses after extraction as it did on the schematic
 (section 5.7). The startup bench read the figures below on the
-composed netlist.
+composed netlist in the full sign-off run at commit f329df7, when it
+still ran every point.
 
 .. list-table::
    :header-rows: 1
@@ -2057,6 +2290,13 @@ resistance would shorten the settling only at a cost in tank Q (the
 bias resistors already take about 3 % of it), so the mend is a
 power-up assist that ties the gates to their bias for the first tens of
 nanoseconds after the step.
+
+The bench now runs VTUNE 0.4 V first and stops there once the point
+fails (section 8.5.1), so a CI run reads that point alone. ``signoff
+sim signoff/vco.toml startup --corner tt,slow_hot,fast_cold`` read 76.8,
+74.0 and 80.5 % of the settled swing at 0.4 V, the same as above, and
+stopped after it in 166 to 187 s a corner, against 515 to 757 s for
+the three points.
 
 Such an assist was designed on the schematic (build/study/assist, the
 osc, tank and startup benches at 20 ns, not drawn). An nMOS from the
@@ -2111,50 +2351,152 @@ only during the pulse. It is not yet drawn, so the row stays pending.
 Its mismatch, its run on the extraction and a slow supply ramp (which
 gives no pulse, and spreads the kick as well) are still to be run.
 
-8.5 Record length and time step
--------------------------------
+8.5 Record, seed and time step
+------------------------------
 
-The osc bench now runs each tuning point for 22 ns at a 4 ps step,
-and the startup bench's settled run for 22 ns, in place of 24 ns at
-2 ps. The step was chosen on the composed netlist: a run at 24 ns and
-2 ps (build/study/top) and one at 20 ns and 4 ps (build/study/osc20_4),
-both with the bank's drop then placed at the MIM plate's centre
-(200.4 pH of loop), read the figures below.
+The osc bench reads no start-up row, so it seeds the tank near its
+amplitude and runs each tuning point for 16 ns at a 4 ps step. The
+seed moves 60 fC from OUTN to OUTP over 10 ps, about 100 mV across the
+tank at VTUNE 0 and 160 mV at 1.2 V. That is under every settled
+amplitude (265 mV at slow_hot and VTUNE 0), so a live point still
+grows from its seed, and the post script marks a point whose final
+peak lies more than 2 % under its largest peak in the first 0.5 ns
+as decaying, a loop gain under one that a large seed would otherwise
+hide. The growth
+takes 1.2 to 1.7 ns to 90 %, and the last 50 cycles at 4.37 GHz then
+begin at 4.6 ns. The record still holds 50 cycles after the growth
+down to 3.8 GHz, so that varactor_band, which pulls VTUNE 0 to 3.85
+GHz, is read by the band row itself (section 9). The startup bench's settled run takes the same seed
+and record, and its step run keeps the thermal seed of 30 aC.
+
+The present bench was run beside the one it replaces (a 30 aC seed and
+22 ns a point, as at commit f329df7) on the composed extraction at
+every corner and tuning point, with ``signoff sim signoff/vco.toml osc
+--corner tt,slow_hot,fast_cold --samples 0`` in this issue's working
+tree. The figures of each point are listed below, old / new.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - fmin (GHz), 2 ps / 4 ps
-     - fmax (GHz), 2 ps / 4 ps
-     - swing_mvpp, 2 ps / 4 ps
-     - run time (s), 2 ps / 4 ps
+     - VTUNE (V)
+     - f (GHz), old / new
+     - swing (mVpp), old / new
+     - current (mA), old / new
    * - tt
-     - 4.4018 / 4.3985
-     - 5.5065 / 5.5020
-     - 720.1 / 720.2
-     - 291 / 140
+     - 0
+     - 4.3920 / 4.3921
+     - 722.5 / 722.5
+     - 0.9155 / 0.9155
+   * - tt
+     - 0.4
+     - 5.0079 / 5.0079
+     - 1027.0 / 1027.0
+     - 0.9396 / 0.9397
+   * - tt
+     - 1.2
+     - 5.4936 / 5.4935
+     - 1394.7 / 1394.9
+     - 0.9736 / 0.9736
    * - slow_hot
-     - 4.4218 / 4.4185
-     - 5.4958 / 5.4893
-     - 527.9 / 528.1
-     - 285 / 117
+     - 0
+     - 4.4121 / 4.4121
+     - 530.0 / 530.0
+     - 0.8986 / 0.8986
+   * - slow_hot
+     - 0.4
+     - 5.1253 / 5.1253
+     - 809.8 / 809.8
+     - 0.9183 / 0.9183
+   * - slow_hot
+     - 1.2
+     - 5.4812 / 5.4812
+     - 1015.7 / 1015.7
+     - 0.9342 / 0.9342
    * - fast_cold
-     - 4.3763 / 4.3666
-     - 5.4853 / 5.4702
-     - 929.2 / 931.8
-     - 320 / 182
+     - 0
+     - 4.3666 / 4.3666
+     - 931.7 / 931.8
+     - 0.9625 / 0.9626
+   * - fast_cold
+     - 0.4
+     - 4.8401 / 4.8401
+     - 1227.8 / 1227.8
+     - 0.9853 / 0.9853
+   * - fast_cold
+     - 1.2
+     - 5.4701 / 5.4700
+     - 1738.3 / 1737.8
+     - 1.0332 / 1.0332
 
-The 4 ps step reads fmin 3.3 to 9.7 MHz and fmax 4.5 to 15.1 MHz low,
+No frequency moves by more than 0.1 MHz and no swing or current by
+more than 0.03 %, against the 3 MHz and 1 % allowed. Records of 14 and
+15 ns read the same within 0.5 MHz, but under varactor_band the VTUNE
+0 point at 3.85 GHz could not hold 50 cycles after its growth in
+15 ns and was invalid, so the record is 16 ns. The 14 ns run at tt
+stopped on a time step too small exactly at 14 ns, so the stop time
+lies off the 4 ps grid (16.001 ns). Each run took about 0.7 of the
+old one's time (100 to 147 s against 141 to 201 s, three runs side by
+side on a loaded machine; section 8.7 gives the times on two
+cores).
+
+The frequency, the swing and the current rise with VTUNE at every
+corner (table above). The bench therefore reads the band from the ends
+of the tuning range, and the post script marks a run whose frequency
+does not rise with VTUNE as invalid, because the early stop and the
+sample runs below rely on it.
+
+The 4 ps step was chosen on the composed netlist against 2 ps, on a
+24 ns record (build/study/top) and a 20 ns one (build/study/osc20_4).
+The 4 ps step read fmin 3.3 to 9.7 MHz and fmax 4.5 to 15.1 MHz low,
 most at fast_cold, and swing, current and start-up within 0.6 %. A low
 fmax is on the safe side of the band's upper edge, and 9.7 MHz is
-small against the 380 MHz of margin at the lower edge. The run times
-are wall times with four to six runs side by side, so they give the
-ratio (0.41 to 0.57) only roughly. The record was first cut to 20 ns,
-but the schematic starts in 8.6 ns at slow_hot and VTUNE 0 and its last
-50 cycles at 4.13 GHz then began at 7.8 ns, so that point was invalid.
-At 22 ns they begin at 9.8 ns on the schematic and at 10.7 ns on the
-composed netlist, whose slowest start is 7.31 ns.
+small against 270 MHz of cover.
+
+8.5.1 Order of the points and early stop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The osc bench runs VTUNE 0, then 1.2 V, then 0.4 V, and the startup
+bench runs 0.4 V first, because a fault most likely fails there. After
+each point the deck runs ``tclsh $ROOT/benches/osc_post.tcl next`` (or
+the startup script), which judges the points so far against the bounds
+of the locked limits file and writes osc_stop.raw, a one-point rawfile
+that the deck loads, since ngspice's control language reads no other
+file. A figure is judged early only on the side that more points
+cannot undo. The least swing and the cover can only fall, the largest
+current and the latest start-up can only rise, and the cover takes
+fmin from the lowest VTUNE and fmax from the highest. A run that stops
+prints the bench's failing values and a line that names the figure,
+its value and its bound. The post script judges every stop again from
+the data, and a point that is missing without a bound past is an
+error. A design that holds its rows runs every point.
+
+tests/osc.test osc-5.1 to 5.5 and osc-6.1 to 6.23 hold the decay and
+tuning rules and the early stop: a planted decaying oscillation, a
+decay of 2.1 and 1.9 % against the 2 % bound, each bound with a point
+on either side (399.9 and 400.1 mVpp, 3.001 and 2.999 mA, fmin 4800.1
+and 4799.9 MHz, fmax 5199.9 and 5200.1 MHz), the least swing and the
+largest current of two points in both orders, a middle point that does
+not set fmin, the deck's rawfile, and missing and garbled limits
+files. tests/startup.test startup-5.1 to 5.7 do the same for start-ups
+of 50.1 and 49.9 ns.
+
+8.5.2 Mismatch samples
+~~~~~~~~~~~~~~~~~~~~~~
+
+The swing and core_current rows carry eight mismatch samples at tt.
+Each sample runs VTUNE 0 and 1.2 V only, because the corners put the
+least swing at VTUNE 0 and the largest current at 1.2 V. The deck
+writes ngspice's parameter listing (``listing param``) to
+osc_listing.txt, and a run whose models define the kit's mismatch
+parameters (sg13g2_lv_nmos_delvto_mm and its kin, from the kit's
+mismatch library sections) is a sample. signoff's corner run at tt has
+the same seed and no such parameter, so it runs every point. Two
+samples run with the old bench at all three points and with this one
+at the ends read the same swing (712.2 and 757.6 mVpp) and current
+(0.9590 and 1.0176 mA), and the middle point of the old runs lay
+inside the ends for both figures (``signoff sim signoff/vco.toml osc
+--corner tt --samples 2``).
 
 8.6 Inductance uncertainty
 --------------------------
@@ -2263,6 +2605,153 @@ side (section 8.5), against about 185 s for the schematic alone on one
 core (section 7.6), so the shorter record and the coarser step more
 than pay for the extraction's 3,600 resistors and 160 capacitors.
 
+8.8 Folded banks for study runs
+-------------------------------
+
+Each varactor bank of the schematic holds 90 RF MOS fingers, one
+sg13_lv_nmos instance per finger, and these fingers carry most of the
+equations of a schematic run. For study runs, tools/fold_study.tcl
+writes build/vco/vco_folded.spice from vco/vco.spice, vco/vco_core.spice
+and vco/varactor.spice. In it each bank is one sg13_lv_nmos with m=90
+and the fingers' own w, l, ng and rfmode (8 by 0.13 um, one gate,
+rfmode=1), beside the same coupling MIM and bias rhigh. The kit's
+device takes m, which a subcircuit of the project's own never does.
+The core and the bank are renamed vco_core_folded and varactor_folded,
+while XCORE, XVP, XVN and the gate net G keep their names, so the
+benches' probes (xdut.xcore.tail, xdut.xcore.xvp.g and
+xdut.xcore.xvn.g) read the same nodes. The tool writes nothing and
+exits 1 when an input is missing or garbled, when the bank holds no
+finger, or when two fingers differ in their nets or in any parameter
+but m (tests/fold.test fold-1.1 to 3.10).
+
+signoff builds each run's netlist (cells.spice in the run's folder)
+from the vco schematic that it is given and the cells that this calls,
+and it did not put the configuration's own vco_core and varactor in
+beside the renamed cells. Each folded run's cells.spice holds exactly
+one sg13_lv_nmos with rfmode=1, XM1 with m=90 in varactor_folded,
+which XVP and XVN call, and each unfolded run's holds the 90 fingers of
+varactor.
+
+``make study-fold`` ran the osc bench of section 8.5 on both forms at
+the three corners without samples, first ``signoff sim signoff/vco.toml
+osc --corner tt,slow_hot,fast_cold --samples 0 --schematic -j 3 --out
+build/study/unfolded`` and then the same with ``-D
+vco_schematic=build/vco/vco_folded.spice --out build/study/fold``. It
+was run with ``-o build/thesp/tank_1n0_pi.lib``, so the spiral's model
+was taken as built. Each run's post.log (spec/osc/CORNER/ in the run's
+folder) gives the figures below, unfolded / folded. VTUNE 0 gives fmin
+and 1.2 V fmax, and the difference is the folded figure less the
+unfolded one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VTUNE (V)
+     - f (GHz), unfolded / folded
+     - swing (mVpp), unfolded / folded
+     - current (mA), unfolded / folded
+     - Difference
+   * - tt
+     - 0
+     - 4.1100 / 4.1100
+     - 704.6 / 704.6
+     - 0.9152 / 0.9152
+     - none
+   * - tt
+     - 1.2
+     - 5.3522 / 5.3522
+     - 1344.6 / 1344.7
+     - 0.9692 / 0.9692
+     - +0.1 mVpp
+   * - tt
+     - 0.4
+     - 4.7805 / 4.7805
+     - 968.2 / 968.2
+     - 0.9357 / 0.9357
+     - none
+   * - slow_hot
+     - 0
+     - 4.1348 / 4.1348
+     - 482.7 / 482.7
+     - 0.8968 / 0.8968
+     - none
+   * - slow_hot
+     - 1.2
+     - 5.3467 / 5.3467
+     - 915.1 / 915.1
+     - 0.9273 / 0.9273
+     - none
+   * - slow_hot
+     - 0.4
+     - 4.9305 / 4.9305
+     - 725.4 / 725.4
+     - 0.9134 / 0.9134
+     - none
+   * - fast_cold
+     - 0
+     - 4.0823 / 4.0823
+     - 987.6 / 987.7
+     - 0.9685 / 0.9686
+     - +0.1 mVpp, +0.1 uA
+   * - fast_cold
+     - 1.2
+     - 5.3098 / 5.3096
+     - 1775.5 / 1775.3
+     - 1.0344 / 1.0343
+     - -0.2 MHz, -0.2 mVpp, -0.1 uA
+   * - fast_cold
+     - 0.4
+     - 4.5827 / 4.5827
+     - 1248.4 / 1248.4
+     - 0.9886 / 0.9886
+     - none
+
+The largest frequency difference is 0.2 MHz (0.004 %), at fmax at
+fast_cold, and no swing or current moves by more than 0.011 %. The
+post script prints the frequency to 0.1 MHz, so every other point
+agrees to that step. The cover reads 152.2, 146.7 and 109.8 MHz
+unfolded and 152.2, 146.7 and 109.6 MHz folded at tt, slow_hot and
+fast_cold. An earlier run of the same two commands gave the same
+post.log at every corner.
+
+Each corner ran as one job of three side by side (``-j 3``) on the
+eight cores of the machine, with one to four other ngspice runs beside
+the unfolded ones and one beside the folded ones. The times below run
+from the deck's writing to the post script's log, three tuning points
+of 15 ns each, the osc bench's record before it became 16 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - unfolded (s)
+     - folded (s)
+     - Ratio
+   * - tt
+     - 76.8
+     - 5.0
+     - 15.3
+   * - slow_hot
+     - 69.3
+     - 4.6
+     - 15.1
+   * - fast_cold
+     - 94.1
+     - 6.5
+     - 14.5
+
+The whole target took 102.0 s. Both runs exit with status 1, because
+the buffer's rows (buffer_swing and buffer_current) are not measured
+while the buffer is not built, so ``make study-fold`` runs the folded
+form regardless and then fails.
+
+Only study runs on the schematic (crossings, ramps and what-ifs) may
+use the folded netlist. The signed-off netlists, vco/varactor.spice,
+vco/vco_core.spice and the composed extraction, are never folded, and
+no row of the sign-off and no CI run reads a folded run. The agreement
+above holds for the bench and the sizes of these runs.
+
 9 Planted faults
 ================
 
@@ -2349,8 +2838,18 @@ holds stand in signoff/pending.
        resistance in the pi model and in the core's RC extraction,
        0.31 ohm of the loop at tt in the model (section 4.2). It errs
        towards a lower tank Q.
+   * - HBT pin wiring
+     - The composed netlist holds no resistance in the wires to the
+       npn13G2 pins (8.2 to 38.3 ohm at slow_hot by hand). Added in a
+       study run at slow_hot it lowers the band by 2.8 to 3.8 MHz and
+       moves the swing by under 0.2 % (section 8.2.1). tt and
+       fast_cold were not run.
+   * - Lead-to-core coupling
+     - The composition leaves out 0.14 fF per side and counts 1.25 fF
+       of fringe twice on each tank node, under 0.1 % of frequency
+       towards a lower band (section 8.2.2).
    * - Record length
-     - The osc bench's record is 22 ns. The slowest start on the
-       composed extraction (7.31 ns, slow_hot, VTUNE 0) leaves its last
-       50 cycles 3.4 ns to spare, and the schematic's (8.6 ns) 1.2 ns
-       (section 8.5).
+     - The osc bench's record is 16 ns from a seed of about 100 mV. At
+       fmin (4.37 GHz) the last 50 cycles begin at 4.6 ns, after
+       growth of 1.2 to 1.7 ns, and a point down to 3.8 GHz is still
+       read (section 8.5).
