@@ -16,11 +16,7 @@ set usage "usage: core_study.tcl EXTRACTED_CORE VCO_SCHEMATIC OUTPUT"
 
 source [file join [file dirname [info script]] script.tcl]
 
-if {[llength $argv] != 3} {
-    puts stderr $usage
-    exit 1
-}
-lassign $argv extracted schematic output
+lassign [arguments $usage 3] extracted schematic output
 
 # extracted core, renamed
 set core [slurp $extracted]

@@ -101,11 +101,7 @@ proc cell {name ports body} {
 #  Inputs
 # ---------------------------------------------------------------------
 
-if {[llength $argv] != 4} {
-    puts stderr $usage
-    exit 1
-}
-lassign $argv top_path core_path bank_path output
+lassign [arguments $usage 4] top_path core_path bank_path output
 
 lassign [subcircuit $top_path vco] top_ports top_body
 lassign [subcircuit $core_path vco_core] core_ports core_body

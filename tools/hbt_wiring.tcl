@@ -15,11 +15,7 @@ set usage "usage: hbt_wiring.tcl NETLIST RESISTANCES OUTPUT"
 
 source [file join [file dirname [info script]] script.tcl]
 
-if {[llength $argv] != 3} {
-    puts stderr $usage
-    exit 1
-}
-lassign $argv netlist resistances output
+lassign [arguments $usage 3] netlist resistances output
 
 # ---------------------------------------------------------------------
 #  Resistances

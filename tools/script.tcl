@@ -2,6 +2,16 @@
 #  script.tcl : error exit and file reader of the tools
 # =====================================================================
 
+# The command line's words, or the usage line and exit 1 unless there
+# are exactly count of them
+proc arguments {usage count} {
+    if {[llength $::argv] != $count} {
+        puts stderr $usage
+        exit 1
+    }
+    return $::argv
+}
+
 # Message under the running tool's name on stderr, and exit 1
 proc fail {message} {
     puts stderr "[file rootname [file tail $::argv0]]: $message"

@@ -55,11 +55,7 @@ proc subckt {text name path} {
     return [list $ports $body]
 }
 
-if {[llength $argv] != 5} {
-    puts stderr $usage
-    exit 1
-}
-lassign $argv schematic_path core_path spiral_path wiring_path output
+lassign [arguments $usage 5] schematic_path core_path spiral_path wiring_path output
 
 # ---------------------------------------------------------------------
 #  Schematic
