@@ -53,7 +53,7 @@ proc ::limits::bounds {path bench} {
         if {![dict exists $fields figure]} {
             error "$path: a spec row has no figure"
         }
-        if {![regexp "^[string map {. \\.} $bench]\\.(\\w+)\$" [dict get $fields figure] -> name]} {
+        if {![regexp {^(\w+)\.(\w+)$} [dict get $fields figure] -> owner name] || $owner ne $bench} {
             continue
         }
         if {[dict exists $fields stretch] && [dict get $fields stretch] eq "true"} {

@@ -39,9 +39,9 @@ namespace eval ::osc {
 
     variable columns {time VTUNE vd supply oxide_p oxide_n vce_p vce_n}
 
-    # Early stop. A figure can be judged before every point has run only
-    # on the side towards which more points can move it: the least swing
-    # and the cover can only fall, the largest current can only rise.
+    # Early stop. A figure is judged before every point has run only on
+    # the side that more points cannot undo. The least swing and the
+    # cover can only fall, and the largest current can only rise.
     variable limits_file [file join [file dirname [file dirname [file normalize [info script]]]] \
         signoff vco.limits.toml]
     variable decided {
@@ -666,15 +666,16 @@ proc ::osc::line {vtune result status} {
         [dict get $result oxide] [dict get $result vce] $status
 }
 
-# Table and figures of one run folder; nothing is printed until every
-# point is measured, so a failure never leaves a figure behind. A run
-# that stopped early for a bound prints the failing values, and a
-# point missing without a stop is an error.
+# Failing values in place of the figures of the points
 proc ::osc::failed {points} {
     variable failing
     return $failing
 }
 
+# Table and figures of one run folder; nothing is printed until every
+# point is measured, so a failure never leaves a figure behind. A run
+# that stopped early for a bound prints the failing values, and a
+# point missing without a stop is an error.
 proc ::osc::report {folder} {
     set state [state $folder]
     set points [dict get $state points]

@@ -164,6 +164,7 @@ proc ::startup::line {vtune result status} {
         [dict get $result oxide] $status
 }
 
+# Failing values in place of the figures of the points
 proc ::startup::failed {points} {
     variable failing
     return $failing
