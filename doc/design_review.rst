@@ -655,8 +655,10 @@ test or run that covers it.
        startup benches run the likeliest failing point first and stop
        at a failing value.
      - doc/vco.rst section 8.5 (the new bench beside the old at every
-       corner and point, within 0.2 MHz and 0.03 %), section 8.7 (the
-       CI time on two cores), tests/osc.test osc-5.1 to 5.5 (a planted
+       corner and point, within 0.1 MHz and 0.03 %), section 8.7 (CI in
+       24.5 min on two cores, spec 1020 s against 2195 s), section 9
+       (both circuit faults caught at their first failing points),
+       tests/osc.test osc-5.1 to 5.5 (a planted
        decaying oscillation and the tuning rule), osc-6.1 to 6.23 (the
        early stop, each bound with a point on either side, both orders,
        missing and garbled limits) and osc-7.1 to 7.5 (sample runs),
@@ -684,8 +686,14 @@ test or run that covers it.
        is moved into place only after its marker step, each unit
        message gives the value read, and the help and README say what
        the footprint bounds.
-     - tests/command.test (the cases of this point, each with a check
-       that nothing outside the output was written or removed).
+     - tests/output.test output-1.size to output-5.3 (an output folder
+       for each command, a NAME.gds, NAME.mag and NAME.markers folder, a
+       wrong and a silent PYTHON_EXE, the unit messages on either side
+       of 10 MHz and 10 mm, the help and the winner's IND region), each
+       with a check that nothing outside the output was written or
+       removed; tests/command.test command-3.1 to 3.5.1 and
+       tests/params.test params-3.7 to 3.9 (a freq of 2400M in a
+       parameter file).
    * - 8.4
      - The extraction leaves out the HBT wiring's resistance and the
        lead-to-core coupling

@@ -2249,6 +2249,13 @@ margins are the high band edge at fast_cold (270.1 MHz of cover, fmax
 tank Q at slow_hot (9.378, 17 % over 8, at VTUNE 0.4 V where f0 is
 5.185 GHz). The area is the top cell's bounding box, 188,422.5 um2.
 
+The CI run of section 8.7 (commit 746666a), with the osc bench of
+section 8.5, read every row at the same figures within 0.1 mVpp and
+0.0002 mA: band 293.7, 281.2 and 270.1 MHz, core_current_corners
+0.9736, 0.9342 and 1.0333 mA, swing_corners 722.5, 530.0 and 931.8
+mVpp, tank_q 11.179, 9.378 and 14.140, and over the eight samples
+swing 711.2 mVpp and core_current 1.0176 mA at worst.
+
 8.4 Start-up
 ------------
 
@@ -2594,16 +2601,100 @@ replaced, whose last 50 cycles there began at 9.2 ns.
 8.7 Simulation time
 -------------------
 
-In the sign-off run of section 8.3, four runs side by side with four
-more on the other cores, one osc run (three tuning points of 22 ns at
-4 ps) took 145 to 220 s on the composed netlist and one startup run
-(three points of 22 and 63 ns) 515 to 757 s. The rows take eleven osc runs (tt, eight samples and two
-corners), three startup runs and three tank runs, and each circuit
-fault three osc runs after its rebuild. At the earlier 24 ns and 2 ps
-the composed netlist's osc runs took 285 to 320 s with four side by
-side (section 8.5), against about 185 s for the schematic alone on one
-core (section 7.6), so the shorter record and the coarser step more
-than pay for the extraction's 3,600 resistors and 160 capacitors.
+The times below come from .ci/run on a clean clone of commit 746666a
+with an empty HOME, pinned to two cores (``taskset -c 0,1``) on an
+otherwise quiet machine. The whole run took 1470 s (24.5 min) against
+the 38 min that the present checks may take, and against 48 min for
+the same run at commit f329df7. Its checks took the times below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time (s), this run
+     - Time (s), f329df7
+   * - install, build and 852 project tests
+     - 242
+     - 235
+   * - lock
+     - 2
+     - 1
+   * - drc, 11 cells
+     - 34
+     - 35
+   * - pex, 11 cells
+     - 235
+     - 194
+   * - lvs, 11 cells
+     - 319
+     - 363
+   * - spec
+     - 1020
+     - 2195
+   * - faults
+     - 206
+     - 471
+
+signoff runs two benches side by side on the two cores. Each run's
+time, from the start of its ngspice log to its post script's report,
+is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Points a run
+     - Time a run (s)
+   * - osc, corners
+     - tt, slow_hot, fast_cold
+     - 3 of 16 ns
+     - 115, 101, 162
+   * - osc, mismatch samples
+     - eight at tt
+     - 2 of 16 ns (VTUNE 0 and 1.2 V)
+     - 83 to 92
+   * - startup
+     - tt, slow_hot, fast_cold
+     - 1 (VTUNE 0.4 V fails and stops the run), 16 ns settled and 63 ns
+       from the step
+     - 178, 164, 193
+   * - tank
+     - tt, slow_hot, fast_cold
+     - AC sweep
+     - 99, 110, 95
+
+The runs add up to about 1920 core-seconds, so spec's 1020 s is the
+two cores' share with about 6 % of scheduling. An osc point of 16 ns
+costs about 30 s and each run about 25 s more, most of it the
+operating point of the 180 RF fingers and the parameter listing.
+
+The faults item ran the three faults in 206 s. Each circuit fault
+rebuilds the VCO with ``make vco`` in 17 to 18 s and runs the osc bench
+at the three corners, and each stopped at its first failing point
+where it could. The times of the fault runs are listed below; they
+overlap, because the two circuit faults ran side by side with their
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Wall time (s)
+     - Points run at tt, slow_hot, fast_cold
+   * - shorted_turn
+     - 2
+     - geometry check only
+   * - varactor_band
+     - 205
+     - 2, 1, 2
+   * - tail_starve
+     - 186
+     - 1, 1, 3 (fast_cold holds its swing at 403.6 mVpp)
+
+At the earlier 24 ns and 2 ps the composed netlist's osc runs took 285
+to 320 s with four side by side (section 8.5), against about 185 s for
+the schematic alone on one core (section 7.6).
 
 8.8 Folded banks for study runs
 -------------------------------
@@ -2760,9 +2851,12 @@ signoff applies to a copy of the project in its faults item. The two
 circuit faults patch vco/sizes.txt, the one source of the netlists and
 the layout, and rebuild with ``make vco``, which redraws the core and
 the top cell, rewrites vco/wires.txt and the pi model, and composes the
-extracted netlist again (design review finding 13), in 17 s. They are
-listed below with what the full sign-off run of section 8.3 read
-under them on the composed netlist.
+extracted netlist again (design review finding 13), in 17 to 18 s.
+The osc bench runs VTUNE 0 first and then 1.2 V, and stops at the
+first point that puts a figure past its limit, printing the failing
+values (section 8.5.1). The faults are listed below with what the
+faults item of the CI run of section 8.7 (commit 746666a) read under
+them on the composed netlist.
 
 .. list-table::
    :header-rows: 1
@@ -2774,23 +2868,27 @@ under them on the composed netlist.
    * - varactor_band
      - every finger of both banks 12 um wide in place of 8 um
      - band
-     - cover_mhz -305.2 at tt and -306.1 at fast_cold, fmax 4.8948 and
-       4.8939 GHz. At slow_hot VTUNE 0 starts in 14.1 ns, after its last
-       50 cycles begin, and every figure fails
+     - At tt and fast_cold VTUNE 0 runs at 3.8461 and 3.8341 GHz and
+       VTUNE 1.2 V at 4.8948 and 4.8938 GHz, and the run stops there
+       with cover_mhz -305.2 and -306.2. At slow_hot VTUNE 0 runs at
+       3.8567 GHz with 344.8 mVpp, and the run stops on the swing
    * - tail_starve
      - tail copies cut from sixteen to eight, the tail halved
      - swing_corners
-     - swing_mvpp 303.3 at tt (VTUNE 0). At slow_hot VTUNE 0 does not
-       start (2.6 mVpp) and every figure fails. fast_cold holds at
-       403.6 mVpp
+     - At tt VTUNE 0 reads 303.3 mVpp and the run stops on the swing.
+       At slow_hot VTUNE 0 decays from the seed's 104.1 mV to 65.1 mV
+       (131.0 mVpp at 16 ns), is invalid and stops the run. fast_cold
+       runs every point and holds at 403.6 mVpp
 
-Both faults are caught by their rows (faults item, 3 of 3, 409 s).
-Under varactor_band the band falls to 3.83 to 4.89 GHz, and the catch
-comes from the band itself at tt and fast_cold. Under tail_starve the
-core draws 0.49 to 0.52 mA, and the catch comes from the swing itself
-at tt (303.3 mVpp) and from a dead point at slow_hot, while fast_cold
-passes by 3.6 mVpp. The shorted_turn fault makes the geometry check
-print "shorted turn" as before.
+Both circuit faults are caught by their rows (faults item, 3 of 3,
+206 s), and every stop prints the failing values. Under varactor_band
+the band falls to 3.83 to 4.89 GHz, and the catch comes from the band
+itself at tt and fast_cold. Under tail_starve the core draws 0.48 to
+0.52 mA, and the catch comes from the swing itself at tt and from a
+decaying point at slow_hot, which the old bench read as dead (2.6
+mVpp from its thermal seed), while fast_cold passes by 3.6 mVpp. The
+shorted_turn fault makes the geometry check print "shorted turn" as
+before.
 
 10 Open items
 =============
