@@ -53,12 +53,12 @@ Two environment variables locate the kit and the Python that holds KLayout's mod
 | PDK_ROOT | /opt/pdk | the folder that contains ihp-sg13g2 |
 | PYTHON_EXE | /opt/eda/bin/python3 | a Python 3 with the klayout module |
 
-With the tools of the table above installed, a fresh clone needs no other set-up. In .ci/run both commands run with the two variables unset, so that these defaults are the ones tested. The times below were measured on this machine in a fresh clone, with nothing exported but PATH and HOME (`env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin`), each command run without -j (one job at a time) and pinned to two cores with `taskset -c 6,7`.
+With the tools of the table above installed, a fresh clone needs no other set-up. In .ci/run both commands run with the two variables unset, so that these defaults are the ones tested. The times below were measured on this machine in a fresh clone, with nothing exported but PATH and HOME (`env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin`), each command run without -j (one job at a time) and pinned to two cores with `taskset`, at commit c4c7958.
 
 | Command | Time | Result |
 |---|---|---|
-| `make` | 26 s | exit status 0, every committed file that it rewrites left unchanged |
-| `make test` | 201 s | exit status 0, '733 passed, 0 failed, 0 skipped' after the Total line of tcltest |
+| `make` | 25 s | exit status 0, every committed file that it rewrites left unchanged |
+| `make test` | 222 s | exit status 0, '852 passed, 0 failed, 0 skipped' after the Total line of tcltest |
 
 When a recipe fails, make deletes the files that it had written, so that the next `make` writes them again. This holds for the committed files that `make` rewrites too (vco/varactor.spice, vco/vco_core.spice, vco/wires.txt, doc/vco_top.png and doc/paper_check.rst).
 
