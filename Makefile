@@ -107,7 +107,7 @@ $(BUILD)/layout/%.geometry: $(BUILD)/layout/%.gds $$(call params,$$*) checks/geo
 # file changes, so a patched sizes file moves schematic and layout alike.
 vco: $(VCO_NETLISTS) $(VCO_GDS) $(VCO_TOP) $(TANK_PI) $(VCO_EXTRACT)
 
-$(VCO_NETLISTS) &: $(VCO_SIZES) tools/vco_netlist.tcl
+$(VCO_NETLISTS) &: $(VCO_SIZES) tools/vco_netlist.tcl tools/script.tcl
 	tclsh tools/vco_netlist.tcl $(VCO_SIZES) vco
 
 $(BUILD)/layout/varactor.gds: $(VCO_SIZES) layout/kit.py layout/varactor.py

@@ -50,10 +50,4 @@ set lines [list $rule "*  [file tail $output] : VCO on the extracted core, study
     "* and $schematic; not a signed-off netlist." "" \
     ".subckt probe node" "Vprobe g node 0" ".ends probe" "" \
     [string trimright $core] "" $cell]
-if {[catch {
-    set channel [open $output w]
-    puts $channel [join $lines \n]
-    close $channel
-} message]} {
-    fail "cannot write '$output': $message"
-}
+save $output $lines

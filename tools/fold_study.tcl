@@ -220,14 +220,4 @@ lappend lines {*}[cell varactor_folded $bank_ports $folded]
 lappend lines {*}[cell vco_core_folded $core_ports $core]
 lappend lines {*}[cell vco $top_ports $top]
 
-# Written beside the target and renamed, so a failed write leaves no
-# netlist that looks whole
-if {[catch {
-    set channel [open $output.part w]
-    puts -nonewline $channel [join $lines \n]
-    close $channel
-    file rename -force $output.part $output
-} message]} {
-    file delete $output.part
-    fail "cannot write '$output': $message"
-}
+save $output $lines

@@ -162,10 +162,4 @@ while {$index < [llength $lines]} {
     incr index
 }
 
-if {[catch {
-    set channel [open $output w]
-    puts $channel [join $copy \n]
-    close $channel
-} message]} {
-    fail "cannot write '$output': $message"
-}
+save $output $copy

@@ -1,5 +1,5 @@
 # =====================================================================
-#  script.tcl : error exit and file reader of the tools
+#  script.tcl : error exit, reader and writer of the tools
 # =====================================================================
 
 # The command line's words, or the usage line and exit 1 unless there
@@ -16,6 +16,21 @@ proc arguments {usage count} {
 proc fail {message} {
     puts stderr "[file rootname [file tail $::argv0]]: $message"
     exit 1
+}
+
+# Lines written beside the target and renamed, so a failed write
+# leaves no file that looks whole
+proc save {path lines} {
+    if {[catch {
+        set channel [open $path.part w]
+        puts $channel [join $lines \n]
+        close $channel
+        file rename -force $path.part $path
+    } message]} {
+        catch {close $channel}
+        file delete $path.part
+        fail "cannot write '$path': $message"
+    }
 }
 
 proc slurp {path} {

@@ -13,10 +13,7 @@ set counts  {fingers fingers_per_cell hbt_nx tail_copies tail_dummies tail_ng}
 set lengths {finger_w finger_l cc_side rb_w rb_l tail_w tail_l divider_w
              divider_top_l divider_bottom_l cb_side cf_side}
 
-proc fail {message} {
-    puts stderr "vco_netlist: $message"
-    exit 1
-}
+source [file join [file dirname [info script]] script.tcl]
 
 proc read_sizes {path} {
     global counts lengths
@@ -72,16 +69,6 @@ proc banner {name description} {
         "* edit the sizes file, not this file."]
 }
 
-proc save {path lines} {
-    if {[catch {
-        set channel [open $path w]
-        puts $channel [join $lines \n]
-        close $channel
-    } message]} {
-        fail "cannot write '$path': $message"
-    }
-}
-
 # varactor bank
 proc varactor {sizes} {
     dict with sizes {}
@@ -133,11 +120,7 @@ proc core {sizes} {
     return $lines
 }
 
-if {[llength $argv] != 2} {
-    puts stderr $usage
-    exit 1
-}
-lassign $argv path folder
+lassign [arguments $usage 2] path folder
 set sizes [read_sizes $path]
 if {![file isdirectory $folder]} {
     fail "output folder '$folder' not found"
