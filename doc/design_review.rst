@@ -706,3 +706,10 @@ test or run that covers it.
      - doc/vco.rst section 8.2 (the hand resistance of the HBT wiring
        and an osc and tank run at slow_hot with it added), tests for
        tools/hbt_wiring.tcl in tests/hbt_wiring.test.
+   * - 8.5
+     - The datasheet set no load on OUTP and OUTN
+     - medium
+     - Capacitance on the tank nodes lowers fmax, and the unloaded
+       benches cannot show it.
+     - The port table says every figure is unloaded.
+     - doc/vco.rst section 1.

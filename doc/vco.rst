@@ -40,7 +40,8 @@ The ports are listed below.
    * - VTUNE
      - tuning voltage, 0 to 1.2 V
    * - OUTP, OUTN
-     - tank nodes
+     - tank nodes, unloaded in every figure of this datasheet
+       (capacitance on them lowers fmax)
 
 The cells are listed below. The split is the one that the layout
 keeps, and neither the core nor the top cell holds an ideal element.
